@@ -1,0 +1,30 @@
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/vilbiofront.toml
+BENCHES := ac noise stab tran power startup testmode
+
+.PHONY: all netlists rtl bench test unit clean
+
+all: netlists rtl bench
+
+include mk/xschem.mk
+include mk/rtl.mk
+
+netlists: xschem-netlists
+
+xschem/cap_in.cir xschem/cap_booster.cir: xschem/arrays.py
+	$(PYTHON) xschem/arrays.py
+
+# BENCHES AT TYPICAL
+bench: netlists rtl
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# SIGN-OFF
+test: netlists rtl unit
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+* vilbiofront channel
+
+.subckt vilbiofront INP INN OUTP OUTN TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
+
+* BIAS
+xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
+
+* AMPLIFIER
+xota INP_S INN_S GPP GPN OUTP OUTN VCMFB VBPT IREF VCP VCN VDD VSS ota
+xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
+xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
+
+* FEEDBACK PSEUDO-RESISTORS
+xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res
+xrf_n OUTP INN_S SET SET_B VDD VSS pseudo_res
+
+* PMOS GATE BIAS
+xrg_p GPP VBP SET SET_B VDD VSS pseudo_res
+xrg_n GPN VBP SET SET_B VDD VSS pseudo_res
+
+* PIN BIAS
+xrp_p INP VPIN SET SET_B VDD VSS pseudo_res
+xrp_n INN VPIN SET SET_B VDD VSS pseudo_res
+
+* BOOSTERS
+xcap_booster INP INN XP XN SAP SBP SAN SBN cap_booster
+xbooster_p XP SAP SBP EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
+xbooster_n XN SAN SBN EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
+
+* TEST INJECTION
+xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
+
+* WIRE LOADS
+xwire_loads INP INN INP_S INN_S OUTP OUTN XP XN VSS wire_loads
+
+.ends
