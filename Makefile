@@ -20,7 +20,9 @@ bench: netlists rtl
 
 # SIGN-OFF
 test: netlists rtl unit
-	signoff run $(CONFIG)
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
+	done
 	@echo "signoff/pending:"; cat signoff/pending
 
 unit:

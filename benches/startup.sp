@@ -1,0 +1,36 @@
+* vilbiofront startup: state nodes after a supply ramp and reset release
+
+.include spice/vilbiofront.spice
+.include spice/wire_loads.spice
+.include benches/controls.inc
+.include benches/electrodes.inc
+
+* SUPPLY RAMP AND RESET
+* RST_N is held low for 20 ms after VDD is valid, then released.
+.param ramp=10u
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+iref vdd iref 100n
+vrst rst_d 0 pwl(0 0 {ramp+20m} 0 {ramp+20.01m} {vdd})
+rrst rst_d rst_n 1k
+
+xdut inp inn outp outn tin iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 vilbiofront
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.save v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
+
+.control
+tran 50u 121m 0 50u
+let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
+let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
+meas tran dev_fast find dev at=120.01m
+alterparam ramp=1m
+reset
+tran 50u 122m 0 50u
+let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
+let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
+meas tran dev_slow find dev at=121m
+let dev_mv = max(tran1.dev_fast, dev_slow)*1e3
+print dev_mv
+.endc
+.end

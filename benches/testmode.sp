@@ -1,0 +1,37 @@
+* vilbiofront testmode: booster-on over booster-off amplitude ratio, controller in d_cosim
+
+.include benches/channel.inc
+.include benches/ctrl_cosim.inc
+
+* TESTER
+* Clock edges rise at 0.5 ms + k ms. The word 1010 is shifted on the edges at 25.5 to
+* 28.5 ms and applied at 29.5 ms, so the four states start there.
+vclk clk_d 0 pulse(0 {vdd} 0.5m 1u 1u 0.499m 1m)
+rclk clk_d clk 1k
+vrst rst_d 0 pwl(0 0 20m 0 20.01m {vdd})
+rrst rst_d rst_n 1k
+vsld sld_d 0 pwl(0 0 25.2m 0 25.201m {vdd} 28.8m {vdd} 28.801m 0)
+rsld sld_d sld 1k
+vsdi sdi_d 0 pwl(0 0 25.2m 0 25.201m {vdd} 26m {vdd} 26.001m 0 27m 0 27.001m {vdd} 28m {vdd} 28.001m 0)
+rsdi sdi_d sdi 1k
+cclk clk 0 1p
+crst rst_n 0 1p
+csld sld 0 1p
+csdi sdi 0 1p
+
+* TEST TONE
+* 1 mV at 100 Hz keeps the booster-on output below 200 mV peak even when the clamp
+* releases at a tone peak.
+btin tin_d 0 v={vdd/2}+1m*sin(2*pi*100*time)
+rtin tin_d tin 1k
+
+.save v(outp) v(outn) v(busy)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 20u 0.44 0 20u
+wrdata testmode.txt v(outp) v(outn) v(busy)
+.endc
+.end
