@@ -48,8 +48,9 @@ figure printed none, and its reason is in `signoff/pending`.
 | startup | none | at most 50 mV | the 1 ms ramp stops with "timestep too small" |
 | model_agreement, logic_bench, logic_reset, flow rows | none | | not built yet |
 
-The slow and fast corners of the all-corner rows are listed in `signoff/pending` with
-their figures from the same run.
+At fast the same run reads 32.71 dB through the dry contact and 26.05 dB through the
+non-contact electrode. At slow the transients stop at 12 us with "timestep too small".
+`signoff/pending` lists every unmet row with its figures.
 
 ## Building and testing
 
