@@ -32,16 +32,16 @@ causes.
 
 ## Results
 
-Figures are from `signoff run signoff/vilbiofront.toml` at tt on the schematic netlists
+Figures are from `signoff run signoff/vilbiofront.toml` (as `.ci/run` calls it) at tt on the schematic netlists
 (run "signoff run, tt, schematic"), except where a row names another run. A row with no
 figure printed none, and its reason is in `signoff/pending`.
 
 | row | figure | limit | run |
 |---|---|---|---|
 | function_dry_tt (gain through the dry contact) | 39.73 dB | 39 to 41 dB | signoff run, tt, schematic |
-| function_noncontact_tt | 35.40 dB | 39 to 41 dB | signoff run, tt, schematic |
-| no_osc_dry (fit residual) | 0.23 % | at most 2 % | signoff run, tt, schematic |
-| no_osc_noncontact | 6.81 % | at most 2 % | signoff run, tt, schematic |
+| function_noncontact_tt | 35.37 dB | 39 to 41 dB | signoff run, tt, schematic |
+| no_osc_dry (fit residual) | 0.25 % | at most 2 % | signoff run, tt, schematic |
+| no_osc_noncontact | 6.95 % | at most 2 % | signoff run, tt, schematic |
 | power | 4.40 uW | at most 7 uW | signoff run, tt, schematic |
 | test_ratio | 0.54 | at least 5 | signoff run, tt, schematic |
 | gain, bandwidth, zin, cnet, mc_yield, noise, pm_ota, pm_cmfb | none | | no operating point with RST_N released |
