@@ -15,8 +15,9 @@ xschem/cap_in.cir xschem/cap_booster.cir: xschem/arrays.py
 	$(PYTHON) xschem/arrays.py
 
 # BENCHES AT TYPICAL
+# Every bench runs and prints its figures even when an earlier one misses a row.
 bench: netlists rtl
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 # SIGN-OFF
 test: netlists rtl unit
