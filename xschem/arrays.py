@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the unit-capacitor arrays cap_in.cir and cap_booster.cir."""
-
 import pathlib
 
 UNIT = "cap_cmim w=8.11u l=8.11u"   # 100 fF with its perimeter term
