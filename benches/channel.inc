@@ -7,6 +7,12 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100n
 
+* PADS
+* The bench pins carry a pad's capacitance; without it trapezoidal steps ring on the
+* ideal current source at IREF.
+cpad_iref iref 0 1p
+cpad_tin tin 0 1p
+
 * CHANNEL AND LOADS
 xdut inp inn outp outn tin iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 vilbiofront
 cload_p outp 0 2p

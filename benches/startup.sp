@@ -10,6 +10,8 @@
 .param ramp=10u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 iref vdd iref 100n
+cpad_iref iref 0 1p
+cpad_tin tin 0 1p
 vrst rst_d 0 pwl(0 0 {ramp+20m} 0 {ramp+20.01m} {vdd})
 rrst rst_d rst_n 1k
 
@@ -20,13 +22,13 @@ cload_n outn 0 2p
 .save v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
 
 .control
-tran 50u 121m 0 50u
+tran 5u 121m 0 5u
 let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
 meas tran dev_fast find dev at=120.01m
 alterparam ramp=1m
 reset
-tran 50u 122m 0 50u
+tran 5u 122m 0 5u
 let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
 meas tran dev_slow find dev at=121m

@@ -31,7 +31,7 @@ rtin tin_d tin 1k
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 20u 0.44 0 20u
+tran 5u 0.44 0 5u
 wrdata testmode.txt v(outp) v(outn) v(busy)
 .endc
 .end

@@ -28,14 +28,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 20u 0.2 0 20u
+tran 20u 0.4 0 20u
 wrdata tran_dry.txt v(outp) v(outn) v(src) v(ref)
 
 alter re_p 1g
 alter re_n 1g
 alter ce_p 20p
 alter ce_n 20p
-tran 20u 0.2 0 20u
+tran 20u 0.4 0 20u
 wrdata tran_nc.txt v(outp) v(outn) v(src) v(ref)
 .endc
 .end

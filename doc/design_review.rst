@@ -48,9 +48,7 @@ First round
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high
      - settle switches under RST_N, servo acquire, figure taken 100 ms after release
-     - ``startup`` at tt: the 1 ms ramp stops with "timestep too small" at VDD near
-       0.55 V, so no figure is printed. The 10 us ramp alone reads 535 mV, because X
-       leaves its servo reference after release.
+     - ``startup`` at tt reads 131 mV against 50 mV for both ramps (signoff run, tt)
    * - R6
      - gain margin at fast with Cf coupling
      - medium
@@ -90,8 +88,9 @@ Second round
        200 mV; a run with the release placed at a peak is not built yet and is listed.
    * - 4
      - no bench shows that the servo loop is stable
-     - held, still open and listed. At tt, X leaves its reference within 100 ms of
-       release in ``tran``, which is the failure this case predicted.
+     - held, still open and listed. In ``tran`` at tt the non-contact output rings for
+       about 0.1 s after release and then settles, which the bench cannot tell apart
+       from a servo that grows over minutes.
    * - 5
      - the NMOS input and its cascode share one Vgs, which is small at fast
      - held. The input pairs are thick-oxide devices (Vgs near 0.57 V at 1 uA), which
