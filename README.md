@@ -26,8 +26,8 @@ on, so a tester can confirm the boosting from an amplitude ratio.
 
 This is a first cut. Both function rows are met at the typical corner. The benches built
 on an operating point print no figure, because ngspice finds none with RST_N released,
-the test-mode output runs between the rails with the pin floating, and the slow and fast
-corners miss the gain. The design notes in `doc/` give the causes found so far.
+the test-mode output runs between the rails with the pin floating, the fast corner misses
+the gain and the slow corner does not simulate yet. The design notes in `doc/` give the causes found so far.
 
 ## Results
 
@@ -37,20 +37,20 @@ figure printed none, and its reason is in `signoff/pending`.
 
 | row | figure | limit | run |
 |---|---|---|---|
-| function_dry_tt (gain through the dry contact) | 39.72 dB | 39 to 41 dB | signoff run, tt, schematic |
-| function_noncontact_tt | 39.75 dB | 39 to 41 dB | signoff run, tt, schematic |
-| no_osc_dry (fit residual) | 0.03 % | at most 2 % | signoff run, tt, schematic |
-| no_osc_noncontact | 0.73 % | at most 2 % | signoff run, tt, schematic |
-| power | 4.41 uW | at most 7 uW | signoff run, tt, schematic |
-| startup | 130.5 mV | at most 50 mV | signoff run, tt, schematic |
-| test_ratio | 0.018 | at least 5 | signoff run, tt, schematic |
+| function_dry_tt (gain through the dry contact) | 39.60 dB | 39 to 41 dB | signoff run, tt, schematic |
+| function_noncontact_tt | 39.65 dB | 39 to 41 dB | signoff run, tt, schematic |
+| no_osc_dry (fit residual) | 0.08 % | at most 2 % | signoff run, tt, schematic |
+| no_osc_noncontact | 0.93 % | at most 2 % | signoff run, tt, schematic |
+| power | 4.40 uW | at most 7 uW | signoff run, tt, schematic |
+| startup | 130.6 mV | at most 50 mV | signoff run, tt, schematic |
+| test_ratio | 0.080 | at least 5 | signoff run, tt, schematic |
 | gain, bandwidth, zin, cnet, mc_yield, noise, pm_ota, pm_cmfb | none | | no operating point with RST_N released |
 | model_agreement, logic_bench, logic_reset, flow rows | none | | not built yet |
 
-At fast the same run reads 32.84 dB through the dry contact, 26.31 dB through the
-non-contact electrode, 49.8 uVrms of input noise and 20.8 mV at start-up. At slow the
-gains read -0.10 dB and -9.41 dB, and the test-mode and start-up transients stop with
-"timestep too small". `signoff/pending` lists every unmet row with its figures.
+At fast the same run reads 38.07 dB through the dry contact, 30.85 dB through the
+non-contact electrode (X sits near VDD there) and 6.1 mV at start-up. At slow the
+transients stop with "timestep too small" within the first 15 us. `signoff/pending`
+lists every unmet row with its figures.
 
 ## Building and testing
 
