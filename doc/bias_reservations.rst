@@ -10,6 +10,6 @@ lose about half their voltage when hot and fast.
   1/1, MQ4 at 4/4), which gives the NMOS pair 120 mV and the tail 100 mV at fast. The dry
   gain at fast reads 38.07 dB and at tt 39.60 dB (signoff run).
 - Still open: the PMOS pair keeps under 100 mV at fast, and the PMOS cascode has 94 mV at
-  tt, so there is no room to reserve more on that side without a new bias scheme. At
-  slow the transients stop within 15 us with "timestep too small", which this change
-  did not cause to pass or fail in a way that was traced.
+  tt, so there is no room to reserve more on that side without a new bias scheme.
+- Before this change the slow corner simulated and read -0.10 dB. After it, the slow
+  transients stop within 15 us with "timestep too small". This is not traced yet.

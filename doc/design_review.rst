@@ -42,9 +42,8 @@ First round
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
      - pseudo-resistors sized at fast, noise lines per device
-     - ``noise`` prints the integrated noise and each device's share. At tt and slow
-       there is no figure (same operating point failure); fast reads 49.8 uVrms
-       (signoff run, fast), and its device shares have not been read yet.
+     - ``noise`` prints the integrated noise and each device's share. No figure is
+       printed at any corner yet (same operating point failure).
    * - R5
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high

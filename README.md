@@ -27,7 +27,8 @@ on, so a tester can confirm the boosting from an amplitude ratio.
 This is a first cut. Both function rows are met at the typical corner. The benches built
 on an operating point print no figure, because ngspice finds none with RST_N released,
 the test-mode output runs between the rails with the pin floating, the fast corner misses
-the gain and the slow corner does not simulate yet. The design notes in `doc/` give the causes found so far.
+the gain and the slow corner does not simulate yet. The design notes in `doc/` give the
+causes found so far.
 
 ## Results
 
