@@ -29,8 +29,10 @@ First round
      - the X servo's inductive reactance over-cancels and makes C_net negative
      - high
      - servo budget for range, reactance, damping and acquire; a line of the C_net table
-     - ``ac`` prints C_net at 1, 10, 100 and 1000 Hz. Not measured yet, same operating
-       point failure.
+     - ``ac`` measures C_net at 100 Hz from a transient, because the operating point
+       with RST_N released fails: -7.6 pF at tt with INN held (signoff run, tt), which is
+       the common-mode over-cancellation of its own note. The sweep from 1 Hz to 1 kHz
+       needs the operating point and is not run.
    * - R3
      - negative pin conductance gives a floating pin a right-half-plane pole
      - high

@@ -24,10 +24,12 @@ on, so a tester can confirm the boosting from an amplitude ratio.
  CLK RST_N SDI SLD ─ ctrl ─ INJ_P INJ_N HOLD_P HOLD_N BST_EN
 ```
 
-This is a first cut. Both function rows are met at the typical corner. The benches built
-on an operating point print no figure, because ngspice finds none with RST_N released,
-the test-mode output runs between the rails with the pin floating, the fast corner misses
-the gain and the slow corner does not simulate yet. The design notes in `doc/` give the
+This is a first cut. Both function rows are met at the typical corner. With one pin driven
+and the other held, the booster over-cancels the common-mode half, so the input capacitance
+is negative there. The benches built on an operating point print no figure, because
+ngspice finds none with RST_N released. The test-mode output runs between the rails with
+the pin floating, the fast corner misses the gain and the slow corner does not simulate
+yet. The design notes in `doc/` give the
 causes found so far.
 
 ## Results
@@ -45,7 +47,10 @@ figure printed none, and its reason is in `signoff/pending`.
 | power | 4.40 uW | at most 7 uW | signoff run, tt, schematic |
 | startup | 130.6 mV | at most 50 mV | signoff run, tt, schematic |
 | test_ratio | 0.080 | at least 5 | signoff run, tt, schematic |
-| gain, bandwidth, zin, cnet, mc_yield, noise, pm_ota, pm_cmfb | none | | no operating point with RST_N released |
+| gain (100 Hz, from a transient) | 39.18 dB | 39 to 41 dB | signoff run, tt, schematic |
+| zin (INN held at VCM) | 0.21 GOhm | at least 3 GOhm | signoff run, tt, schematic |
+| cnet (INN held at VCM) | -7.63 pF | above 0 pF | signoff run, tt, schematic |
+| bandwidth, mc_yield, noise, pm_ota, pm_cmfb | none | | no operating point with RST_N released |
 | model_agreement, logic_bench, logic_reset, flow rows | none | | not built yet |
 
 At fast the same run reads 38.07 dB through the dry contact, 30.85 dB through the
