@@ -1,35 +1,133 @@
-* vilbiofront ac: gain, input impedance and net input capacitance at 100 Hz
+* vilbiofront ac: gain, bandwidth, input impedance and net input capacitance
 
 .include benches/channel.inc
 .include benches/controls.inc
 
-vrst rst_d 0 pwl(0 0 20m 0 20.01m {vdd})
+* RESET
+* The deck is read in reset, and release_op.sh writes the released circuit seeded
+* with the reset solution, which every analysis below runs on.
+vrst rst_d 0 0
 rrst rst_d rst_n 1k
 
-* TEST SOURCE
-* ngspice finds no operating point with RST_N released, so the 100 Hz figures come
-* from a transient after reset. The source drives one pin through 20 pF, and the pin
-* admittance follows from the source and pin voltages; the other pin is held at VCM.
+* PIN DRIVE
+* Each pin is driven from a source at VCM through 1 kOhm and a current probe, so its
+* DC is the source's and its admittance is the probe current over the pin voltage.
 bvcm vcm_b 0 v=v(xdut.vcm)
-bsrc src 0 v=v(vcm_b)+1m*sin(2*pi*100*time)
-cm_p src inp 20p
-cm_n src inn 20p
-rbias_p vcm_b inp 1e15
-rbias_n vcm_b inn 1
-
-.save v(outp) v(outn) v(src) v(inp) v(inn)
+vac_p src_p vcm_b dc 0 ac 0.5
+vac_n src_n vcm_b dc 0 ac 0.5 180
+rsrc_p src_p probe_p 1k
+rsrc_n src_n probe_n 1k
+vim_p probe_p inp 0
+vim_n probe_n inn 0
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
+op
+wrnodev reset_op.txt
+listing runnable > released.sp
+shell sh "$ROOT/benches/release_op.sh"
+source released.sp
+op
+let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
+let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
+let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
+let op_dev_mv = op_dev*1e3
+let vod_mv = (v(outp) - v(outn))*1e3
+set released = $curplot
 
-tran 20u 0.4 0 20u
-wrdata pin_inp.txt v(outp) v(outn) v(src) v(inp) v(inn)
+* DIFFERENTIAL
+ac dec 20 1e-4 1meg
+let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+meas ac m_gain find gain at=100
+let corner_db = m_gain - 3.0103
+meas ac m_f_lower when gain=corner_db rise=1
+meas ac m_f_upper when gain=corner_db fall=last
+let c_pf = imag(i(vim_p)/v(inp))/(2*pi*frequency)*1e12
+meas ac m_cnet_1hz find c_pf at=1
+meas ac m_cnet_10hz find c_pf at=10
+meas ac m_cnet_1khz find c_pf at=1k
+let y_p = i(vim_p)/v(inp)
+let y_n = i(vim_n)/v(inn)
+let b_p = imag(y_p)
+let b_n = imag(y_n)
+let g_p = real(y_p)
+let g_n = real(y_n)
+let z_p = mag(1/y_p)
+let z_n = mag(1/y_n)
+meas ac cnet_diff_p find b_p at=100
+meas ac cnet_diff_n find b_n at=100
+meas ac gpin_diff_p find g_p at=100
+meas ac gpin_diff_n find g_n at=100
+meas ac zin_diff_p find z_p at=100
+meas ac zin_diff_n find z_n at=100
+set diff = $curplot
 
-alter rbias_p 1
-alter rbias_n 1e15
-tran 20u 0.4 0 20u
-wrdata pin_inn.txt v(outp) v(outn) v(src) v(inp) v(inn)
+* COMMON MODE
+alter vac_n acphase=0
+ac dec 20 1 1k
+let y_p = i(vim_p)/v(inp)
+let y_n = i(vim_n)/v(inn)
+let b_p = imag(y_p)
+let b_n = imag(y_n)
+let g_p = real(y_p)
+let g_n = real(y_n)
+let z_p = mag(1/y_p)
+let z_n = mag(1/y_n)
+meas ac cnet_cm_p find b_p at=100
+meas ac cnet_cm_n find b_n at=100
+meas ac gpin_cm_p find g_p at=100
+meas ac gpin_cm_n find g_n at=100
+meas ac zin_cm_p find z_p at=100
+meas ac zin_cm_n find z_n at=100
+set common = $curplot
+
+* ONE PIN AT A TIME
+* The other pin stays on its source, which holds it at VCM.
+alter vac_n acmag=0
+alter vac_p acmag=1
+ac dec 20 1 1k
+let y_p = i(vim_p)/v(inp)
+let b_p = imag(y_p)
+let g_p = real(y_p)
+let z_p = mag(1/y_p)
+meas ac cnet_se_p find b_p at=100
+meas ac gpin_se_p find g_p at=100
+meas ac zin_se_p find z_p at=100
+set single_p = $curplot
+alter vac_p acmag=0
+alter vac_n acmag=1
+ac dec 20 1 1k
+let y_n = i(vim_n)/v(inn)
+let b_n = imag(y_n)
+let g_n = real(y_n)
+let z_n = mag(1/y_n)
+meas ac cnet_se_n find b_n at=100
+meas ac gpin_se_n find g_n at=100
+meas ac zin_se_n find z_n at=100
+
+* WORST OF THE THREE DRIVES AND BOTH PINS
+let gain_db = {$diff}.m_gain
+let f_lower_hz = {$diff}.m_f_lower
+let f_upper_khz = {$diff}.m_f_upper/1e3
+let scale = 1e12/(2*pi*100)
+let cnet_diff_p_pf = {$diff}.cnet_diff_p*scale
+let cnet_diff_n_pf = {$diff}.cnet_diff_n*scale
+let cnet_cm_p_pf = {$common}.cnet_cm_p*scale
+let cnet_cm_n_pf = {$common}.cnet_cm_n*scale
+let cnet_se_p_pf = {$single_p}.cnet_se_p*scale
+let cnet_se_n_pf = cnet_se_n*scale
+let cnet_min_pf = min(min(min(cnet_diff_p_pf, cnet_diff_n_pf), min(cnet_cm_p_pf, cnet_cm_n_pf)), min(cnet_se_p_pf, cnet_se_n_pf))
+let zin_min_gohm = min(min(min({$diff}.zin_diff_p, {$diff}.zin_diff_n), min({$common}.zin_cm_p, {$common}.zin_cm_n)), min({$single_p}.zin_se_p, zin_se_n))/1e9
+let gpin_min_ns = min(min(min({$diff}.gpin_diff_p, {$diff}.gpin_diff_n), min({$common}.gpin_cm_p, {$common}.gpin_cm_n)), min({$single_p}.gpin_se_p, gpin_se_n))*1e9
+
+* FIGURES
+* opfigures.py prints them once the log shows that every operating point converged.
+let op_dev_mv = {$released}.op_dev_mv
+let vod_mv = {$released}.vod_mv
+print op_dev_mv vod_mv gain_db f_upper_khz f_lower_hz zin_min_gohm cnet_min_pf gpin_min_ns > figures.txt
+print cnet_diff_p_pf cnet_diff_n_pf cnet_cm_p_pf cnet_cm_n_pf cnet_se_p_pf cnet_se_n_pf >> figures.txt
+let cnet_diff_p_1hz = {$diff}.m_cnet_1hz
+let cnet_diff_p_10hz = {$diff}.m_cnet_10hz
+let cnet_diff_p_1khz = {$diff}.m_cnet_1khz
+print cnet_diff_p_1hz cnet_diff_p_10hz cnet_diff_p_1khz >> figures.txt
 .endc
 .end

@@ -3,7 +3,10 @@
 .include benches/channel.inc
 .include benches/controls.inc
 
-vrst rst_d 0 {vdd}
+* RESET
+* The deck is read in reset, and release_op.sh writes the released circuit seeded
+* with the reset solution, which the noise analysis runs on.
+vrst rst_d 0 0
 rrst rst_d rst_n 1k
 
 * DIFFERENTIAL SOURCE
@@ -18,16 +21,27 @@ ce_n vcm_b inn 10n
 
 .control
 op
-let op_ok = (abs(v(xdut.inp_s) - v(outn)) lt 10m) & (abs(v(xdut.inn_s) - v(outp)) lt 10m) & (abs(v(xdut.xp) - v(xdut.xbooster_p.g)) lt 10m) & (abs(v(xdut.xn) - v(xdut.xbooster_n.g)) lt 10m) & (abs(v(xdut.gpp) - v(xdut.vbp)) lt 10m)
-if op_ok = 0
-  echo "operating point not reached, no figure printed"
-end
-if op_ok = 1
-  noise v(outp,outn) vd dec 20 1 10k 1
-  setplot noise2
-  let vn_uvrms = inoise_total*1e6
-  print vn_uvrms
-  print all
-end
+wrnodev reset_op.txt
+listing runnable > released.sp
+shell sh "$ROOT/benches/release_op.sh"
+source released.sp
+op
+let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
+let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
+let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
+let op_dev_mv = op_dev*1e3
+set released = $curplot
+
+noise v(outp,outn) vd dec 20 1 10k 1
+let vn_uvrms = inoise_total*1e6
+let op_dev_mv = {$released}.op_dev_mv
+
+* FIGURES
+* opfigures.py prints them once the log shows that every operating point converged.
+print op_dev_mv vn_uvrms > figures.txt
+
+* DEVICE SHARES
+* Output noise of each device over the band, for the noise budget, not judged.
+print all > noise_devices.txt
 .endc
 .end

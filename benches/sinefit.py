@@ -176,48 +176,6 @@ def measure_testmode(data, path, clock=CLOCK):
     }
 
 
-def phasor(result):
-    return result.amplitude * complex(math.cos(result.phase), math.sin(result.phase))
-
-
-def pin_admittance(data, path, pin, coupling):
-    # The source drives the pin through the bench's coupling capacitor, so the pin
-    # admittance follows from the two voltages alone and no sub-picoampere current is read.
-    t = column(data, "time", path)
-    t1 = t[-1]
-    t0 = t1 - TRAN_PERIODS / TONE
-    source = phasor(fit(t, column(data, "v(src)", path), TONE, t0, t1))
-    node = phasor(fit(t, column(data, f"v({pin})", path), TONE, t0, t1))
-    omega = 2 * math.pi * TONE
-    return 1j * omega * coupling * (source - node) / node
-
-
-def measure_pin(folder, coupling):
-    if not (math.isfinite(coupling) and coupling > 0):
-        raise ValueError(f"coupling capacitance {coupling:g} F is not positive")
-    omega = 2 * math.pi * TONE
-    admittance = {}
-    for pin in ("inp", "inn"):
-        path = os.path.join(folder, f"pin_{pin}.txt")
-        data = read_wrdata(path)
-        admittance[pin] = pin_admittance(data, path, pin, coupling)
-        if pin == "inp":
-            t = column(data, "time", path)
-            t0 = t[-1] - TRAN_PERIODS / TONE
-            output = column(data, "v(outp)", path) - column(data, "v(outn)", path)
-            difference = column(data, "v(inp)", path) - column(data, "v(inn)", path)
-            gain = fit(t, output, TONE, t0, t[-1]).amplitude / fit(t, difference, TONE, t0, t[-1]).amplitude
-    cnet = {pin: value.imag / omega for pin, value in admittance.items()}
-    return {
-        "gain_db": 20 * math.log10(gain),
-        "zin_min_gohm": min(1 / abs(value) for value in admittance.values()) / 1e9,
-        "cnet_min_pf": min(cnet.values()) * 1e12,
-        "gpin_min_ns": min(value.real for value in admittance.values()) * 1e9,
-        "cnet_p_pf": cnet["inp"] * 1e12,
-        "cnet_n_pf": cnet["inn"] * 1e12,
-    }
-
-
 # COMMAND LINE
 
 def emit(figures):
@@ -232,8 +190,6 @@ def main(argv=None):
     modes.add_parser("tran", help="gain and residual of tran_dry.txt and tran_nc.txt")
     testmode = modes.add_parser("testmode", help="booster ratios from testmode.txt")
     testmode.add_argument("--clock", type=float, default=CLOCK, metavar="HZ", help="controller clock (default 1000)")
-    pin = modes.add_parser("pin", help="gain and pin admittance from pin_inp.txt and pin_inn.txt")
-    pin.add_argument("--coupling", type=float, required=True, metavar="F", help="bench coupling capacitor")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -246,8 +202,6 @@ def main(argv=None):
         if args.mode == "tran":
             for part in ("dry", "nc"):
                 emit(measure_tran(os.path.join(folder, f"tran_{part}.txt"), part))
-        elif args.mode == "pin":
-            emit(measure_pin(folder, args.coupling))
         else:
             path = os.path.join(folder, "testmode.txt")
             emit(measure_testmode(read_wrdata(path), path, args.clock))

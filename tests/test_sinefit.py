@@ -70,26 +70,6 @@ def testmode_columns(amplitudes, start=0.0837, clock=1000.0, seed=5):
     return {"time": t, "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2, "v(busy)": busy}
 
 
-def pin_columns(driven, cnet, conductance, gain_db, coupling=5e-12, seed=11):
-    # The pin voltage is the divider of the coupling capacitor and the pin admittance.
-    t = uneven_time(0.15, 10e-6, seed)
-    admittance = conductance + 1j * OMEGA * cnet
-    ratio = 1j * OMEGA * coupling / (1j * OMEGA * coupling + admittance)
-    source = 1e-3 * np.sin(OMEGA * t + 0.3)
-    pin = 1e-3 * abs(ratio) * np.sin(OMEGA * t + 0.3 + np.angle(ratio))
-    other = "inn" if driven == "inp" else "inp"
-    difference = pin if driven == "inp" else -pin
-    output = 10 ** (gain_db / 20) * difference
-    return {
-        "time": t,
-        "v(outp)": 0.75 + output / 2,
-        "v(outn)": 0.75 - output / 2,
-        "v(src)": 0.75 + source,
-        f"v({driven})": 0.75 + pin,
-        f"v({other})": np.full_like(t, 0.75),
-    }
-
-
 def run_script(mode, folder, *options, unset=False):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
@@ -275,41 +255,6 @@ class CommandLineTest(unittest.TestCase):
         result, figures = run_script("tran", self.path)
         self.assertFailed(result, figures, ["gain_dry_db", "resid_dry_pct"])
         self.assertIn("v(ref)", result.stderr)
-
-    def test_pin(self):
-        write_wrdata(self.path / "pin_inp.txt", pin_columns("inp", 0.25e-12, 20e-12, 40.0))
-        write_wrdata(self.path / "pin_inn.txt", pin_columns("inn", 0.40e-12, 10e-12, 40.0, seed=12))
-        result, figures = run_script("pin", self.path, "--coupling", "5e-12")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures["gain_db"], 40.0, delta=0.01)
-        self.assertAlmostEqual(figures["cnet_p_pf"], 0.25, delta=0.005)
-        self.assertAlmostEqual(figures["cnet_n_pf"], 0.40, delta=0.005)
-        self.assertAlmostEqual(figures["cnet_min_pf"], 0.25, delta=0.005)
-        self.assertAlmostEqual(figures["gpin_min_ns"], 0.01, delta=0.001)
-        lower = 1 / abs(10e-12 + 1j * OMEGA * 0.40e-12) / 1e9  # INN has the larger admittance
-        self.assertAlmostEqual(figures["zin_min_gohm"] / lower, 1, delta=0.01)
-
-    def test_pin_worst_of_two_and_sign(self):
-        # The lower C_net sits on INN here, and a negative C_net must read negative.
-        write_wrdata(self.path / "pin_inp.txt", pin_columns("inp", 0.30e-12, 0.0, 40.0))
-        write_wrdata(self.path / "pin_inn.txt", pin_columns("inn", -0.10e-12, 0.0, 40.0, seed=12))
-        result, figures = run_script("pin", self.path, "--coupling", "5e-12")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures["cnet_min_pf"], -0.10, delta=0.005)
-        self.assertAlmostEqual(figures["cnet_p_pf"], 0.30, delta=0.005)
-
-    def test_pin_wrong_coupling(self):
-        # Twice the coupling capacitor must not read the same C_net.
-        write_wrdata(self.path / "pin_inp.txt", pin_columns("inp", 0.25e-12, 0.0, 40.0))
-        write_wrdata(self.path / "pin_inn.txt", pin_columns("inn", 0.25e-12, 0.0, 40.0, seed=12))
-        result, figures = run_script("pin", self.path, "--coupling", "10e-12")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertGreater(abs(figures["cnet_min_pf"] - 0.25), 0.2)
-
-    def test_pin_missing_file(self):
-        write_wrdata(self.path / "pin_inp.txt", pin_columns("inp", 0.25e-12, 0.0, 40.0))
-        result, figures = run_script("pin", self.path, "--coupling", "5e-12")
-        self.assertFailed(result, figures, ["gain_db", "zin_min_gohm", "cnet_min_pf"])
 
     def test_garbled_line(self):
         target = self.path / "testmode.txt"
