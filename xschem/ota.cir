@@ -5,8 +5,8 @@ MPT TP VBPT VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; 2 uA, 20x the bias unit, comm
 MP1 DP1 GPP TP VDD sg13_hv_pmos w=40u l=4u ng=4 ; thick oxide: no gate current on a coupled gate, 1 uA, gm/Id near 16
 MP2 DP2 GPN TP VDD sg13_hv_pmos w=40u l=4u ng=4 ; matches MP1
 * PMOS CASCODES
-MPC1 OUTN VCP DP1 VDD sg13_lv_pmos w=4u l=1u ng=1 ; L 1u: gm ro near 50
-MPC2 OUTP VCP DP2 VDD sg13_lv_pmos w=4u l=1u ng=1 ; matches MPC1
+MPC1 OUTN VCP DP1 VDD sg13_lv_pmos w=16u l=1u ng=2 ; wide for a low Vdsat at slow
+MPC2 OUTP VCP DP2 VDD sg13_lv_pmos w=16u l=1u ng=2 ; matches MPC1
 * NMOS CASCODES
 MNC1 OUTN VCN DN1 VSS sg13_lv_nmos w=2u l=1u ng=1 ; L 1u: gm ro near 50
 MNC2 OUTP VCN DN2 VSS sg13_lv_nmos w=2u l=1u ng=1 ; matches MNC1
