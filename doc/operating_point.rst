@@ -1,19 +1,93 @@
 Operating point with RST_N released
 ===================================
 
-With RST_N high, ngspice finds no operating point for the channel. Dynamic and true
-gmin stepping and source stepping fail, and ngspice silently falls back to a 1 us
-transient, whose end state is not a DC solution. With RST_N low the settle switches
-short every pseudo-resistor and the operating point converges at once.
+The ``ac``, ``noise``, ``stab`` and ``mc`` benches now run ``.ac`` and ``.noise`` from a
+DC operating point with RST_N released. Each deck is read in reset, where ngspice
+converges at once, and ``benches/release_op.sh`` writes the released circuit from that
+run: RST_N at the supply, every node seeded with its reset value as a nodeset, and the
+series resistor inside each ``cap_cmim`` raised from 55 mOhm to 1 kOhm. ngspice then
+converges in plain Newton iterations, and ``benches/opfigures.py`` prints the bench's
+figures only when no operating point after the release fell back to gmin stepping,
+source stepping or a transient, and every teraohm node sits within 10 mV of its
+reference (summing nodes against the opposite outputs, X against its servo node, PMOS
+gates against VBP).
 
-- Cause, as far as it was traced: each pseudo-resistor node (summing nodes, PMOS gates,
-  servo filter node) has a DC conductance near 3e-13 S. Replacing one pseudo-resistor
-  by a linear 3e12 Ohm resistor converges only with ``gmin=1e-14``, and the PMOS-gate and
-  servo nodes do not converge at any gmin that was tried (1e-12 to 1e-17), nor with
-  ``rshunt``, ``pivtol``, ``itl1`` or ``.nodeset`` values taken from the reset solution.
-  A long transient operating point (``optran``) stops with "timestep too small".
-- Effect: ``ac``, ``mc``, ``noise`` and ``stab`` check the operating point (summing nodes
-  against their outputs, X against its servo node, the PMOS gates against VBP) and print
-  no figure when it was not reached, so their rows fail instead of reading a false state.
-- Fix: not found yet. The transient benches start from the reset operating point, which
-  is the real power-up sequence.
+.. list-table:: Released operating point (signoff sim, schematic)
+   :header-rows: 1
+
+   * - corner
+     - largest node offset
+     - where
+   * - tt
+     - 7.6 mV
+     - X against its servo node 7.2 and 7.6 mV, PMOS gates -5.2 mV, summing nodes -0.5 mV
+   * - fast
+     - 0.8 mV
+     -
+   * - slow
+     - none
+     - the reset operating point itself fails at slow (VBP at 0.09 V)
+
+Cause
+-----
+
+- The kit's ``cap_cmim`` is a subcircuit with a 55 mOhm resistor in series with the
+  capacitor. At DC every unit stamps 18 S on the diagonal of the node at its PLUS
+  terminal. The PMOS gates carry 50 units of Cc (900 S), the servo node 50 units of Cs
+  and each pin 100 units of Cin (1800 S), while a pseudo-resistor conducts about
+  0.3 pS. The unit in the last place of 900 S is 1.1e-13 S, so the node's own
+  conductance is lost when the matrix is stamped, and Newton cannot converge. The same
+  circuit with ideal capacitors, or with the series resistor at 1 kOhm, converges from
+  the reset nodesets with no stepping.
+- Flipping plates does not help, because Cc joins two teraohm nodes (summing node and
+  PMOS gate) and Cin joins two more (pin and summing node). Fewer, larger units on the
+  PMOS gates converged, but a change of 1e-6 V in one nodeset decided between
+  convergence and failure, so the product arrays were left as they are.
+- Every point of the earlier DC sweep of the reset drive fell back to a transient
+  operating point, so the sweep's end point was not a DC solution. With 0-volt probes
+  around the servo node its currents summed to 6 nA, and the off switches showed
+  nanoamperes. The offsets read from that sweep (X 0.41 V below its servo node, the
+  PMOS gates 80 mV above VBP) came from this and not from leakage.
+
+Leakage against the pseudo-resistors
+------------------------------------
+
+Single-device runs at the node voltages give the leakage that the released operating
+point must hold against.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device at 0.7 to 0.75 V
+     - tt, 27 C
+     - fast, 70 C
+   * - thick-oxide NMOS switch 0.3/0.45, junction to VSS
+     - 0.12 fA
+     - 0.69 fA
+   * - thick-oxide PMOS switch 0.3/0.45, junction to VDD
+     - 0.06 fA
+     - 6.2 fA
+   * - servo device gate (80 um2, thick oxide)
+     - 0
+     - 0
+   * - pseudo-resistor pair with 30 mV across
+     - 9 fA
+     - 0.79 pA
+
+A 6 fA leak against 3.8e10 Ohm at fast is 0.2 mV, so leakage explains none of the
+remaining offset. Tighter tolerances (reltol 1e-5 or 1e-6, abstol 1e-16) fail to
+converge, so the 5 to 8 mV at tt is the limit of the default tolerances and not a
+circuit offset.
+
+Attempts before the fix
+-----------------------
+
+- gmin and source stepping, rshunt, pivtol, itl1, and nodesets from the reset solution
+  with the kit's 55 mOhm resistor: all fell back to a transient operating point.
+- A DC sweep of the reset drive in 0.01 V steps: each of the first 31 points fell
+  back, and the run was stopped there.
+- ``optran``: stops with "timestep too small".
+
+The raised resistor is a simulation measure of the benches only. It changes no DC
+solution, and with 100 fF units it puts each unit's pole above 1 GHz, far above the
+10 MHz that any bench reaches. The transient benches keep the kit's model as it is.
