@@ -1,7 +1,54 @@
-* vilbiofront stab: real part of the pin admittance from 0.1 Hz to 10 MHz
+* vilbiofront stab: loop gains of the OTA and CMFB loops and the real part of the pin admittance
 
 .include benches/channel.inc
 .include benches/controls.inc
+
+* LOOP HARNESS
+* The channel's leaves, with the OTA outputs kept apart from the nets they drive so
+* that the probe can sit between them. The boosters and the pin-bias resistors are
+* left out because the pins are held at VCM by a source, which takes them out of both
+* loops. The wire loads of XP and XN go to ground for the same reason.
+.subckt stab_loop INP INN OUTP OUTN OTA_P OTA_N VCM TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
+xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
+xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB VBPT IREF VCP VCN VDD VSS ota
+xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
+xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
+xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res
+xrf_n OUTP INN_S SET SET_B VDD VSS pseudo_res
+xrg_p GPP VBP SET SET_B VDD VSS pseudo_res
+xrg_n GPN VBP SET SET_B VDD VSS pseudo_res
+xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
+xwire_loads INP INN INP_S INN_S OUTP OUTN VSS VSS VSS wire_loads
+.ends
+
+* HARNESS AND LOADS
+xloop loop_inp loop_inn loop_outp loop_outn ota_p ota_n loop_vcm tin loop_iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 stab_loop
+iref_loop vdd loop_iref 100n
+cpad_loop_iref loop_iref 0 1p
+cload_loop_p loop_outp 0 2p
+cload_loop_n loop_outn 0 2p
+
+* HARNESS PINS
+* The pins follow VCM through a 1 F lowpass, so they sit at its DC value and stay at
+* AC ground, as behind a low-impedance electrode.
+evcm_loop loop_vcm_f 0 loop_vcm 0 1
+rvcm_loop loop_vcm_f loop_vcm_l 1meg
+cvcm_loop loop_vcm_l 0 1
+epin_loop_p loop_inp 0 loop_vcm_l 0 1
+epin_loop_n loop_inn 0 loop_vcm_l 0 1
+
+* LOOP BREAK
+* Double injection at the OTA outputs, a series voltage and a shunt current on each side.
+vbreak_p ota_p loop_outp dc 0 ac 0
+vbreak_n ota_n loop_outn dc 0 ac 0
+iinject_p 0 loop_outp dc 0 ac 0
+iinject_n 0 loop_outn dc 0 ac 0
+
+* NEWTON LIMIT
+* From the reset seeds the two circuits together need a few hundred Newton steps to
+* the released operating point, so the default limit of 100 is raised to avoid gmin
+* stepping.
+.option itl1=500
 
 * RESET
 * The deck is read in reset, and release_op.sh writes the released circuit seeded
@@ -29,16 +76,76 @@ op
 let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
 let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
 let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
+let op_dev = max(op_dev, max(abs(v(xloop.inp_s) - v(loop_outn)), abs(v(xloop.inn_s) - v(loop_outp))))
+let op_dev = max(op_dev, max(abs(v(xloop.gpp) - v(xloop.vbp)), abs(v(xloop.gpn) - v(xloop.vbp))))
 let op_dev_mv = op_dev*1e3
 set released = $curplot
 
+* PIN ADMITTANCE
 ac dec 20 0.1 10meg
 let g_pin = min(real(i(vim_p)/v(inp)), real(i(vim_n)/v(inn)))
 let pin_re_min = vecmin(g_pin)
-let op_dev_mv = {$released}.op_dev_mv
+set pin = $curplot
+alter vac_p acmag=0
+alter vac_n acmag=0
+
+* OTA LOOP
+* Both sides are driven in antiphase. T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv and Ti
+* positive for negative feedback.
+alter vbreak_p acmag=0.5
+alter vbreak_n acmag=0.5
+alter vbreak_n acphase=180
+ac dec 40 1 1g
+let t_voltage = -(v(ota_p) - v(ota_n))/(v(loop_outp) - v(loop_outn))
+set differential_voltage = $curplot
+alter vbreak_p acmag=0
+alter vbreak_n acmag=0
+alter iinject_p acmag=0.5
+alter iinject_n acmag=0.5
+alter iinject_n acphase=180
+ac dec 40 1 1g
+let i_ota = i(vbreak_p) - i(vbreak_n)
+let t_current = -i_ota/(i_ota + 1)
+let t_voltage = {$differential_voltage}.t_voltage
+let t = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+let t_db = db(t)
+let margin = 180 + cph(t)*180/pi
+meas ac m_ugf_ota when t_db=0 fall=last
+meas ac m_pm_ota find margin when t_db=0 fall=last
+set differential = $curplot
+
+* COMMON-MODE LOOP
+alter iinject_p acmag=0
+alter iinject_n acmag=0
+alter iinject_n acphase=0
+alter vbreak_p acmag=0.5
+alter vbreak_n acmag=0.5
+alter vbreak_n acphase=0
+ac dec 40 1 1g
+let t_voltage = -(v(ota_p) + v(ota_n))/(v(loop_outp) + v(loop_outn))
+set common_voltage = $curplot
+alter vbreak_p acmag=0
+alter vbreak_n acmag=0
+alter iinject_p acmag=0.5
+alter iinject_n acmag=0.5
+ac dec 40 1 1g
+let i_ota = i(vbreak_p) + i(vbreak_n)
+let t_current = -i_ota/(i_ota + 1)
+let t_voltage = {$common_voltage}.t_voltage
+let t = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+let t_db = db(t)
+let margin = 180 + cph(t)*180/pi
+meas ac m_ugf_cmfb when t_db=0 fall=last
+meas ac m_pm_cmfb find margin when t_db=0 fall=last
 
 * FIGURES
 * opfigures.py prints them once the log shows that every operating point converged.
-print op_dev_mv pin_re_min > figures.txt
+let op_dev_mv = {$released}.op_dev_mv
+let pin_re_min = {$pin}.pin_re_min
+let pm_ota_deg = {$differential}.m_pm_ota
+let ugf_ota_khz = {$differential}.m_ugf_ota/1e3
+let pm_cmfb_deg = m_pm_cmfb
+let ugf_cmfb_khz = m_ugf_cmfb/1e3
+print op_dev_mv pin_re_min pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz > figures.txt
 .endc
 .end
