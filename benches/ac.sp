@@ -35,7 +35,7 @@ let vod_mv = (v(outp) - v(outn))*1e3
 set released = $curplot
 
 * DIFFERENTIAL
-ac dec 20 1e-4 1meg
+ac dec 20 1e-4 10meg
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 meas ac m_gain find gain at=100
 let corner_db = m_gain - 3.0103
@@ -53,6 +53,11 @@ let g_p = real(y_p)
 let g_n = real(y_n)
 let z_p = mag(1/y_p)
 let z_n = mag(1/y_n)
+
+* Points below 0.1 Hz are lifted by 1 S, so that the minimum of Re{Y_pin} covers
+* 0.1 Hz to 10 MHz.
+let g_band = min(g_p, g_n) + (frequency lt 0.1)
+let pin_re_min = vecmin(g_band)
 meas ac cnet_diff_p find b_p at=100
 meas ac cnet_diff_n find b_n at=100
 meas ac gpin_diff_p find g_p at=100
@@ -106,6 +111,7 @@ meas ac zin_se_n find z_n at=100
 
 * WORST OF THE THREE DRIVES AND BOTH PINS
 let gain_db = {$diff}.m_gain
+let pin_re_min = {$diff}.pin_re_min
 let f_lower_hz = {$diff}.m_f_lower
 let f_upper_khz = {$diff}.m_f_upper/1e3
 let scale = 1e12/(2*pi*100)
@@ -123,7 +129,7 @@ let gpin_min_ns = min(min(min({$diff}.gpin_diff_p, {$diff}.gpin_diff_n), min({$c
 * opfigures.py prints them once the log shows that every operating point converged.
 let op_dev_mv = {$released}.op_dev_mv
 let vod_mv = {$released}.vod_mv
-print op_dev_mv vod_mv gain_db f_upper_khz f_lower_hz zin_min_gohm cnet_min_pf gpin_min_ns > figures.txt
+print op_dev_mv vod_mv gain_db f_upper_khz f_lower_hz zin_min_gohm cnet_min_pf gpin_min_ns pin_re_min > figures.txt
 print cnet_diff_p_pf cnet_diff_n_pf cnet_cm_p_pf cnet_cm_n_pf cnet_se_p_pf cnet_se_n_pf >> figures.txt
 let cnet_diff_p_1hz = {$diff}.m_cnet_1hz
 let cnet_diff_p_10hz = {$diff}.m_cnet_10hz

@@ -1,7 +1,12 @@
-* vilbiofront stab: loop gains of the OTA and CMFB loops and the real part of the pin admittance
+* vilbiofront stab: loop gains of the OTA and CMFB loops
 
-.include benches/channel.inc
+.include spice/vilbiofront.spice
+.include spice/wire_loads.spice
 .include benches/controls.inc
+
+* SUPPLY
+vdd vdd 0 {vdd}
+cpad_tin tin 0 1p
 
 * LOOP HARNESS
 * The channel's leaves, with the OTA outputs kept apart from the nets they drive so
@@ -44,27 +49,11 @@ vbreak_n ota_n loop_outn dc 0 ac 0
 iinject_p 0 loop_outp dc 0 ac 0
 iinject_n 0 loop_outn dc 0 ac 0
 
-* NEWTON LIMIT
-* From the reset seeds the two circuits together need a few hundred Newton steps to
-* the released operating point, so the default limit of 100 is raised to avoid gmin
-* stepping.
-.option itl1=500
-
 * RESET
 * The deck is read in reset, and release_op.sh writes the released circuit seeded
 * with the reset solution, which the analysis runs on.
 vrst rst_d 0 0
 rrst rst_d rst_n 1k
-
-* PIN DRIVE
-* Both pins are driven in antiphase from sources at VCM through current probes.
-bvcm vcm_b 0 v=v(xdut.vcm)
-vac_p src_p vcm_b dc 0 ac 0.5
-vac_n src_n vcm_b dc 0 ac 0.5 180
-rsrc_p src_p probe_p 1k
-rsrc_n src_n probe_n 1k
-vim_p probe_p inp 0
-vim_n probe_n inn 0
 
 .control
 op
@@ -73,21 +62,10 @@ listing runnable > released.sp
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
 op
-let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
-let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
-let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
-let op_dev = max(op_dev, max(abs(v(xloop.inp_s) - v(loop_outn)), abs(v(xloop.inn_s) - v(loop_outp))))
+let op_dev = max(abs(v(xloop.inp_s) - v(loop_outn)), abs(v(xloop.inn_s) - v(loop_outp)))
 let op_dev = max(op_dev, max(abs(v(xloop.gpp) - v(xloop.vbp)), abs(v(xloop.gpn) - v(xloop.vbp))))
 let op_dev_mv = op_dev*1e3
 set released = $curplot
-
-* PIN ADMITTANCE
-ac dec 20 0.1 10meg
-let g_pin = min(real(i(vim_p)/v(inp)), real(i(vim_n)/v(inn)))
-let pin_re_min = vecmin(g_pin)
-set pin = $curplot
-alter vac_p acmag=0
-alter vac_n acmag=0
 
 * OTA LOOP
 * Both sides are driven in antiphase. T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv and Ti
@@ -141,11 +119,10 @@ meas ac m_pm_cmfb find margin when t_db=0 fall=last
 * FIGURES
 * opfigures.py prints them once the log shows that every operating point converged.
 let op_dev_mv = {$released}.op_dev_mv
-let pin_re_min = {$pin}.pin_re_min
 let pm_ota_deg = {$differential}.m_pm_ota
 let ugf_ota_khz = {$differential}.m_ugf_ota/1e3
 let pm_cmfb_deg = m_pm_cmfb
 let ugf_cmfb_khz = m_ugf_cmfb/1e3
-print op_dev_mv pin_re_min pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz > figures.txt
+print op_dev_mv pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz > figures.txt
 .endc
 .end
