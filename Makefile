@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/vilbiofront.toml
 BENCHES := ac noise stab tran power startup testmode
 
-.PHONY: all netlists rtl bench test unit clean
+.PHONY: all netlists rtl bench review test unit clean
 
 all: netlists rtl bench
 
@@ -18,6 +18,13 @@ xschem/cap_in.cir xschem/cap_booster.cir: xschem/arrays.py
 # Every bench runs and prints its figures even when an earlier one misses a row.
 bench: netlists rtl
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+
+# DESIGN REVIEW RUNS
+# Printed for the design review table, judged by no row.
+review: netlists rtl
+	@mkdir -p build/review
+	sh benches/review/gate_offset.sh tt
+	signoff sim $(CONFIG) kick --corner tt
 
 # SIGN-OFF
 test: netlists rtl unit

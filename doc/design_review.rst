@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, in two rounds, by readings that worked
-concrete cases through it by hand. Each finding below names its failing case, the fix
-and the run that covers it. Runs marked "tt" are ``signoff sim`` runs at the typical
-corner on the schematic netlists.
+The plan was reviewed before any design work, and again after the first cut. Each
+finding below names its failing case, the fix and the run that covers it, with that
+run's figure. "signoff run" figures come from the sign-off run of the schematic
+netlists named in the README's results table. "signoff sim" figures come from a single
+bench at one corner, and "make review" from the review runs of the Makefile.
 
 First round
 -----------
@@ -22,35 +23,36 @@ First round
        A0 times
      - high
      - NMOS gates are the summing nodes and take the output common mode through Rf
-     - ``mc`` prints the differential output per seed. Not measured yet: the operating
-       point with RST_N released does not converge (see the note on the operating
-       point). The 1 mV gate-source run is not built yet and is listed as pending.
+     - ``mc`` prints the operating-point differential output (vod_mv) of every sample
+       at 1.08 V and 0 C. With 1 mV in series with one NMOS gate the differential output
+       moves from -0.26 mV to +0.68 mV at tt (make review), so the DC loop is closed.
    * - R2
      - the X servo's inductive reactance over-cancels and makes C_net negative
      - high
      - servo budget for range, reactance, damping and acquire; a line of the C_net table
-     - ``ac`` measures C_net at 100 Hz from a transient, because the operating point
-       with RST_N released fails: -7.6 pF at tt with INN held (signoff run, tt), which is
-       the common-mode over-cancellation of its own note. The sweep from 1 Hz to 1 kHz
-       needs the operating point and is not run.
+     - ``ac`` prints C_net of INP under differential drive at 1, 10, 100 and 1000 Hz:
+       +33.4, +4.7, +2.2 and +2.2 pF at tt (signoff sim ac). No negative dip from the
+       servo. The common-mode C_net is -7.0 pF (R8).
    * - R3
      - negative pin conductance gives a floating pin a right-half-plane pole
      - high
-     - rule revised in the second round (case 1): 2/gm above R_amp
-     - ``stab`` prints the minimum of Re{Y_pin} (not measured yet); ``testmode`` at tt
-       shows the floating INP pin running the output to the rail, so the floating-pin
-       kick fails as a transient (signoff sim testmode, tt)
+     - rule reversed in the second review (R9): r above R_amp
+     - ``ac`` prints the minimum of Re{Y_pin} from 0.1 Hz to 10 MHz: -2.0 nS at tt. The
+       ``kick`` bench (a 10 mV step into the floating INP in test mode) stops with
+       "timestep too small" 16 us after the test state is entered at tt (make review),
+       and ``testmode`` runs the output between the rails.
    * - R4
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
      - pseudo-resistors sized at fast, noise lines per device
-     - ``noise`` prints the integrated noise and each device's share. No figure is
-       printed at any corner yet (same operating point failure).
+     - ``noise`` prints 13.0 uVrms at tt and 45.7 uVrms at fast (signoff sim noise), and
+       writes each device's share. The booster's load and tail flicker dominates (note
+       "Booster current-source noise through the dry contact").
    * - R5
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high
      - settle switches under RST_N, servo acquire, figure taken 100 ms after release
-     - ``startup`` at tt reads 131 mV against 50 mV for both ramps (signoff run, tt)
+     - ``startup`` at every corner; see the README's table
    * - R6
      - gain margin at fast with Cf coupling
      - medium
@@ -61,6 +63,107 @@ First round
      - medium
      - Cb bottom plate on the pin, non-scaling terms in the C_net table
      - comes with the layout (extracted ``ac`` at slow and fast)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it showed
+   * - R8
+     - the summing nodes follow the input common mode, so the booster over-cancels
+       common-mode and single-ended drive
+     - high
+     - input common-mode loop (``icmfb``) through Ccm on both summing nodes
+     - not built. ``ac`` prints all three drives: C_net +2.2 pF differential, -2.5 pF
+       single-ended and -7.0 pF common mode at tt (signoff sim ac)
+   * - R9
+     - the pin stability rule of R3 was reversed
+     - high
+     - r near 3.5 R_amp and R_cm, set by ratios
+     - not built; r is about 3 MOhm against R_amp near 1.2 MOhm, as in the first cut
+   * - R10
+     - the servo rings with almost no damping
+     - high
+     - PI servo with a flat g of up to 40 pS
+     - not built
+   * - R11
+     - no operating point with RST_N released
+     - high
+     - found to be numerical: the kit capacitor's 55 mOhm series resistor hides the
+       teraohm nodes' conductance below double precision (note "Operating point with
+       RST_N released"). The benches release a listing seeded from the reset solution.
+     - ``ac``, ``noise``, ``stab`` and ``mc`` print from .ac and .noise at tt and fast.
+       At slow the reset operating point fails (R12).
+   * - R12
+     - no transient runs at the slow corner
+     - high
+     - bias replicas that fit at slow (note "Bias reservations", second attempt)
+     - VBP at slow rises from 0.09 V to 0.15 V and ``power`` runs at slow. Every other
+       slow bench still stops: the reset operating point fails because the stack has no
+       headroom at slow (R15).
+   * - R13
+     - thick-oxide devices depart from the specification's device list
+     - medium
+     - thick oxide only where a gate or switch sits on a teraohm node
+     - stated in the README. The gate-leakage note gives the tt figures; the other
+       corners are not run.
+   * - R14
+     - the schematics are generated
+     - medium
+     - the schematics become the source
+     - not done; ``draw.py`` and ``arrays.py`` still type them out
+   * - R15
+     - the thick-oxide NMOS gate voltage sets the stack's headroom
+     - high
+     - budget both sides with VGS at both extremes; cascode gates from replicas
+     - in part. Saturation margins at slow, tt and fast are in the note "Bias
+       reservations". MP1 is 6 mV into triode at tt and 22 mV at fast, and the tails at
+       every corner. ``ac`` does not print the margins yet.
+   * - R16
+     - a DC sweep's solution does not reach .ac and .noise
+     - high
+     - the released listing carries the reset solution as nodesets
+     - same runs as R11
+   * - R17
+     - the test tone and the clamp release can clip the booster-on state
+     - high
+     - TIN phase-locked to CLK, released at a zero crossing, booster-on output below
+       50 mV
+     - not built; the tone is 1 mV
+   * - R18
+     - the summing-node hold was stability-critical, and the single-ended figures
+       eased a row
+     - high
+     - ``icmfb`` replaces the hold; all three drives are judged
+     - ``ac`` judges zin_min_gohm and cnet_min_pf on the worst of the three drives and
+       both pins: 0.22 GOhm and -7.0 pF at tt (signoff sim ac)
+   * - R19
+     - the servo was sized at tt only
+     - high
+     - g from a picoampere-biased transconductance, tau/G0 met at fast
+     - not built
+   * - R20
+     - leakage, not the pseudo-resistors, sets the teraohm nodes' DC
+     - high
+     - a leakage budget per node at fast, checked in the released operating point
+     - the offsets that the finding read from a DC sweep came from points that had not
+       converged. Single-device runs give 0.06 to 0.12 fA at tt and up to 6 fA at fast
+       on these nodes. The released operating point puts every teraohm node within
+       7.4 mV of its reference at tt and 0.25 mV at fast, which is the solver's tolerance
+       at tt rather than a leak (signoff sim ac).
+   * - R21
+     - the settle switches do not close at slow
+     - high
+     - R_on times C below 2 ms at slow, by size or gate drive
+     - not done. At slow the reset operating point fails with the switches driven from
+       1.08 V, and also with 2.5 V and -1.4 V on their gates in a trial deck, so the
+       switches are not the only cause there.
 
 Second round
 ------------
@@ -76,28 +179,27 @@ Second round
        s^2 Cneg^2 (Rn - R_amp) to Y_pin, so a floating pin has a pole at
        -C_net/(Cneg^2 (Rn - R_amp)), which is in the left half-plane only when
        Rn exceeds R_amp. Re{Y_pin} cannot stay positive at every frequency.
-     - held. The booster runs at 20 nA a branch (2/gm near 3.6 MOhm) and the Y diode
-       carries an extra 60 nA, so Rn = 2/gm - 1/gd stays near 3 MOhm against R_amp
-       near 1.2 MOhm. Still open: the floating pin in ``testmode`` runs to the rail at
-       tt, and the stab bench does not print yet.
+     - held (R9). The booster runs at 20 nA a branch (2/gm near 3.6 MOhm) and the Y
+       diode carries an extra 60 nA, so Rn = 2/gm - 1/gd stays near 3 MOhm against
+       R_amp near 1.2 MOhm. Still open: the floating pin in ``testmode`` runs to the
+       rail at tt, and ``kick`` does not finish.
    * - 2
      - booster current noise meets only Cinj and C_net in test mode, and ngspice
        devices are silent in a transient
      - held, still open and listed. No noise is injected in ``testmode`` yet.
    * - 3
      - the clamp can release at a tone peak and double the booster-on swing
-     - held in part. The tone is 1 mV, so twice the booster-on output stays below
-       200 mV; a run with the release placed at a peak is not built yet and is listed.
+     - held in part (R17). The tone is 1 mV; a run with the release placed at a peak is
+       not built yet and is listed.
    * - 4
      - no bench shows that the servo loop is stable
-     - held, still open and listed. In ``tran`` at tt the non-contact output rings for
-       about 0.1 s after release and then settles, which the bench cannot tell apart
-       from a servo that grows over minutes.
+     - held, still open and listed (R10). In ``tran`` at tt the non-contact output rings
+       for about 0.1 s after release and then settles.
    * - 5
      - the NMOS input and its cascode share one Vgs, which is small at fast
-     - held. The input pairs are thick-oxide devices (Vgs near 0.57 V at 1 uA), which
-       leaves 0.4 V below the output for the input and cascode at tt. Fast at 70 C is
-       not run yet and is listed.
+     - held (R15). At fast the NMOS input keeps 34 mV of margin and MP1 is 22 mV into
+       triode, in the loop deck of the note "Bias reservations".
    * - 6
      - the servo's resonance limit with a floating pin needs a time constant of hours
-     - held, still open and listed. The servo time constant is about 8.5 s at tt.
+     - held, still open and listed (R10, R19). The servo time constant is about 8.5 s
+       at tt.
