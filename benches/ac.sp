@@ -39,6 +39,9 @@ ac dec 20 1e-4 10meg
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 meas ac m_gain find gain at=100
 let corner_db = m_gain - 3.0103
+* A corner outside the sweep leaves its sentinel of 0, and its figure is not printed.
+let m_f_lower = 0
+let m_f_upper = 0
 meas ac m_f_lower when gain=corner_db rise=1
 meas ac m_f_upper when gain=corner_db fall=last
 let c_pf = imag(i(vim_p)/v(inp))/(2*pi*frequency)*1e12
@@ -112,8 +115,6 @@ meas ac zin_se_n find z_n at=100
 * WORST OF THE THREE DRIVES AND BOTH PINS
 let gain_db = {$diff}.m_gain
 let pin_re_min = {$diff}.pin_re_min
-let f_lower_hz = {$diff}.m_f_lower
-let f_upper_khz = {$diff}.m_f_upper/1e3
 let scale = 1e12/(2*pi*100)
 let cnet_diff_p_pf = {$diff}.cnet_diff_p*scale
 let cnet_diff_n_pf = {$diff}.cnet_diff_n*scale
@@ -129,7 +130,15 @@ let gpin_min_ns = min(min(min({$diff}.gpin_diff_p, {$diff}.gpin_diff_n), min({$c
 * opfigures.py prints them once the log shows that every operating point converged.
 let op_dev_mv = {$released}.op_dev_mv
 let vod_mv = {$released}.vod_mv
-print op_dev_mv vod_mv gain_db f_upper_khz f_lower_hz zin_min_gohm cnet_min_pf gpin_min_ns pin_re_min > figures.txt
+print op_dev_mv vod_mv gain_db zin_min_gohm cnet_min_pf gpin_min_ns pin_re_min > figures.txt
+let f_upper_khz = {$diff}.m_f_upper/1e3
+let f_lower_hz = {$diff}.m_f_lower
+if f_upper_khz > 0
+  print f_upper_khz >> figures.txt
+end
+if f_lower_hz > 0
+  print f_lower_hz >> figures.txt
+end
 print cnet_diff_p_pf cnet_diff_n_pf cnet_cm_p_pf cnet_cm_n_pf cnet_se_p_pf cnet_se_n_pf >> figures.txt
 let cnet_diff_p_1hz = {$diff}.m_cnet_1hz
 let cnet_diff_p_10hz = {$diff}.m_cnet_10hz

@@ -25,6 +25,11 @@ csdi sdi 0 1p
 btin tin_d 0 v={vdd/2}+1m*sin(2*pi*100*time)
 rtin tin_d tin 1k
 
+* INTEGRATION
+* The floating pin drives the booster-on states between the rails, where trapezoidal
+* steps ring at the reference node and stop the run, so this deck integrates with gear.
+.option method=gear
+
 .save v(outp) v(outn) v(busy)
 
 .control

@@ -20,3 +20,17 @@ and the non-contact gain read 35.4 dB at tt. The servo filter node G rose by abo
 - The transient benches let the circuit settle for 0.4 s (0.38 s after release) before
   the fit, because the non-contact electrode and the servo ring for about 0.1 s after
   release.
+
+Test mode integration
+---------------------
+
+With the bias of the slow-corner attempt (note "Bias reservations"), the ``testmode`` deck
+stopped at tt with "timestep too small" at the reference node 0.1 ms after the first
+booster-on state began, where the floating pin drives the output between the rails
+(signoff run, tt). The same deck with the earlier bias finished and read 0.080.
+
+- Fix: the ``testmode`` deck alone integrates with ``method=gear``. It then finishes and
+  reads a ratio of 0.00017 at tt (signoff sim testmode, tt). The charge that gear loses
+  on the servo node is small against the rail-to-rail swing of these states, but the
+  deck must go back to trapezoidal integration once the test mode works, because the
+  booster-on amplitude then rests on the servo node holding X.
