@@ -24,35 +24,39 @@ First round
      - high
      - NMOS gates are the summing nodes and take the output common mode through Rf
      - ``mc`` prints the operating-point differential output (vod_mv) of every sample
-       at 1.08 V and 0 C. With 1 mV in series with one NMOS gate the differential output
-       moves from -0.26 mV to +0.68 mV at tt (make review), so the DC loop is closed.
+       at 1.08 V and 0 C: within 1.1 mV of zero over the 30 fast samples (signoff run,
+       fast). At tt and slow no sample reaches an operating point (R15). With 1 mV in
+       series with one NMOS gate the differential output moves from -0.26 mV to
+       +0.68 mV at tt (make review), so the DC loop is closed.
    * - R2
      - the X servo's inductive reactance over-cancels and makes C_net negative
      - high
      - servo budget for range, reactance, damping and acquire; a line of the C_net table
      - ``ac`` prints C_net of INP under differential drive at 1, 10, 100 and 1000 Hz:
-       +33.4, +4.7, +2.2 and +2.2 pF at tt (signoff sim ac). No negative dip from the
+       +33.4, +4.7, +2.2 and +2.2 pF at tt (signoff run, tt). No negative dip from the
        servo. The common-mode C_net is -7.0 pF (R8).
    * - R3
      - negative pin conductance gives a floating pin a right-half-plane pole
      - high
      - rule reversed in the second review (R9): r above R_amp
-     - ``ac`` prints the minimum of Re{Y_pin} from 0.1 Hz to 10 MHz: -2.0 nS at tt. The
-       ``kick`` bench (a 10 mV step into the floating INP in test mode) stops with
+     - ``ac`` prints the minimum of Re{Y_pin} from 0.1 Hz to 10 MHz: -2.0 nS at tt
+       (signoff run, tt). The ``kick`` bench (a 10 mV step into the floating INP in
+       test mode) stops with
        "timestep too small" 16 us after the test state is entered at tt (make review),
        and ``testmode`` runs the output between the rails.
    * - R4
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
      - pseudo-resistors sized at fast, noise lines per device
-     - ``noise`` prints 13.0 uVrms at tt and 45.7 uVrms at fast (signoff sim noise), and
+     - ``noise`` prints 13.0 uVrms at tt and 45.7 uVrms at fast (signoff run), and
        writes each device's share. The booster's load and tail flicker dominates (note
        "Booster current-source noise through the dry contact").
    * - R5
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high
      - settle switches under RST_N, servo acquire, figure taken 100 ms after release
-     - ``startup`` at every corner; see the README's table
+     - ``startup`` reads 56.8 mV at tt and 4.4 mV at fast against 50 mV, and stops at
+       slow (signoff run)
    * - R6
      - gain margin at fast with Cf coupling
      - medium
@@ -80,8 +84,8 @@ Review of the first cut
        common-mode and single-ended drive
      - high
      - input common-mode loop (``icmfb``) through Ccm on both summing nodes
-     - not built. ``ac`` prints all three drives: C_net +2.2 pF differential, -2.5 pF
-       single-ended and -7.0 pF common mode at tt (signoff sim ac)
+     - not built. ``ac`` prints all three drives: C_net +2.2 pF differential, -2.4 pF
+       single-ended and -7.0 pF common mode at tt (signoff run, tt)
    * - R9
      - the pin stability rule of R3 was reversed
      - high
@@ -142,7 +146,7 @@ Review of the first cut
      - high
      - ``icmfb`` replaces the hold; all three drives are judged
      - ``ac`` judges zin_min_gohm and cnet_min_pf on the worst of the three drives and
-       both pins: 0.22 GOhm and -7.0 pF at tt (signoff sim ac)
+       both pins: 0.22 GOhm and -7.0 pF at tt (signoff run, tt)
    * - R19
      - the servo was sized at tt only
      - high
@@ -156,7 +160,7 @@ Review of the first cut
        converged. Single-device runs give 0.06 to 0.12 fA at tt and up to 6 fA at fast
        on these nodes. The released operating point puts every teraohm node within
        7.4 mV of its reference at tt and 0.25 mV at fast, which is the solver's tolerance
-       at tt rather than a leak (signoff sim ac).
+       at tt rather than a leak (signoff run, tt and fast).
    * - R21
      - the settle switches do not close at slow
      - high

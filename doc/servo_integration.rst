@@ -30,7 +30,7 @@ booster-on state began, where the floating pin drives the output between the rai
 (signoff run, tt). The same deck with the earlier bias finished and read 0.080.
 
 - Fix: the ``testmode`` deck alone integrates with ``method=gear``. It then finishes and
-  reads a ratio of 0.00017 at tt (signoff sim testmode, tt). The charge that gear loses
+  reads a ratio of 0.00017 at tt and 0.32 at fast (signoff run). The charge that gear loses
   on the servo node is small against the rail-to-rail swing of these states, but the
   deck must go back to trapezoidal integration once the test mode works, because the
   booster-on amplitude then rests on the servo node holding X.

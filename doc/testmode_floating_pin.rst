@@ -13,3 +13,9 @@ booster off as well as on, so the ratio reads 0.02 and the fit residuals exceed 
 - Fix: not found yet. The candidates are a servo that settles X within the wait
   window and a settle pulse on Rf at each state change, both of which need the
   review's damping analysis first.
+- Later figures: 0.00017 at tt and 0.32 at fast, with fit residuals up to 1400 % and
+  26000 % (signoff run). The review of the first cut traced the main cause to the
+  missing input common-mode loop: a pin driven alone sees about Cin/2 + Cp, so the
+  converter leaves its capacitance negative and the floating pin has a right-half-plane
+  pole. The ``kick`` bench, a 10 mV step into the floating INP in test mode, stops with
+  "timestep too small" 16 us after the test state is entered at tt (make review).

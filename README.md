@@ -24,39 +24,46 @@ on, so a tester can confirm the boosting from an amplitude ratio.
  CLK RST_N SDI SLD ─ ctrl ─ INJ_P INJ_N HOLD_P HOLD_N BST_EN
 ```
 
-This is a first cut. Both function rows are met at the typical corner. With one pin driven
-and the other held, the booster over-cancels the common-mode half, so the input capacitance
-is negative there. The benches built on an operating point print no figure, because
-ngspice finds none with RST_N released. The test-mode output runs between the rails with
-the pin floating, the fast corner misses the gain and the slow corner does not simulate
-yet. The design notes in `doc/` give the
-causes found so far.
+This is a first cut. Both function rows are met at tt, and every bench prints its figures
+at 1.2 V tt and at fast, the operating-point benches from `.ac` and `.noise` on a checked DC
+operating point. With the other pin held or both pins driven together, the booster
+over-cancels, because the input common-mode loop of the plan is not built yet, so the
+common-mode input capacitance is negative and the test-mode output runs between the
+rails. At 1.08 V and 0 C, the slow corner and the cold samples of the yield row, the
+channel has no operating point: the thick-oxide input leaves the stack no headroom
+there. The design notes in `doc/` give the causes found so far.
 
 ## Results
 
-Figures are from `signoff run signoff/vilbiofront.toml` (as `.ci/run` calls it) at tt on the schematic netlists
-(run "signoff run, tt, schematic"), except where a row names another run. A row with no
-figure printed none, and its reason is in `signoff/pending`.
+Figures are from `signoff run signoff/vilbiofront.toml` as `.ci/run` calls it, on the
+schematic netlists, at the corner that each column names (run "signoff run, CORNER,
+schematic"). A cell with no figure printed none at that corner, and its reason is in
+`signoff/pending`.
 
-| row | figure | limit | run |
-|---|---|---|---|
-| function_dry_tt (gain through the dry contact) | 39.60 dB | 39 to 41 dB | signoff run, tt, schematic |
-| function_noncontact_tt | 39.65 dB | 39 to 41 dB | signoff run, tt, schematic |
-| no_osc_dry (fit residual) | 0.08 % | at most 2 % | signoff run, tt, schematic |
-| no_osc_noncontact | 0.93 % | at most 2 % | signoff run, tt, schematic |
-| power | 4.40 uW | at most 7 uW | signoff run, tt, schematic |
-| startup | 130.6 mV | at most 50 mV | signoff run, tt, schematic |
-| test_ratio | 0.080 | at least 5 | signoff run, tt, schematic |
-| gain (100 Hz, from a transient) | 39.18 dB | 39 to 41 dB | signoff run, tt, schematic |
-| zin (INN held at VCM) | 0.21 GOhm | at least 3 GOhm | signoff run, tt, schematic |
-| cnet (INN held at VCM) | -7.63 pF | above 0 pF | signoff run, tt, schematic |
-| bandwidth, mc_yield, noise, pm_ota, pm_cmfb | none | | no operating point with RST_N released |
-| model_agreement, logic_bench, logic_reset, flow rows | none | | not built yet |
+| row | tt | fast | slow | limit |
+|---|---|---|---|---|
+| function_dry_tt, function_dry (gain through the dry contact) | 39.76 dB | 38.85 dB | none | 39 to 41 dB |
+| function_noncontact_tt, function_noncontact | 39.39 dB | 31.50 dB | none | 39 to 41 dB |
+| no_osc_dry (fit residual) | 0.12 % | 0.47 % | none | at most 2 % |
+| no_osc_noncontact | 0.76 % | 0.43 % | none | at most 2 % |
+| gain (100 Hz, .ac) | 39.73 dB | 38.83 dB | none | 39 to 41 dB |
+| bandwidth (upper -3 dB corner) | 13.0 kHz | 15.0 kHz | none | at least 7 kHz |
+| lower -3 dB corner (printed, no limit) | 0.46 Hz | 37 Hz | none | |
+| zin (worst of three drives and two pins) | 0.22 GOhm | 0.059 GOhm | none | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | -7.0 pF | +18.4 pF | none | above 0 pF |
+| noise (1 Hz to 10 kHz, dry contact) | 13.0 uVrms | 45.7 uVrms | none | at most 7 uVrms |
+| pm_ota | 91.3 deg | 92.2 deg | none | at least 55 deg |
+| pm_cmfb | 81.6 deg | 81.4 deg | none | at least 55 deg |
+| mc_yield (1.08 V, 0 C, 30 samples a corner) | none | 0 | none | at least 0.9 |
+| power (1.2 V, 27 C) | 4.36 uW | | | at most 7 uW |
+| startup | 56.8 mV | 4.4 mV | none | at most 50 mV |
+| test_ratio | 0.00017 | 0.32 | none | at least 5 |
+| model_agreement, logic_bench, logic_reset, flow rows | not built | | | |
 
-At fast the same run reads 38.07 dB through the dry contact, 30.85 dB through the
-non-contact electrode (X sits near VDD there) and 6.1 mV at start-up. At slow the
-transients stop with "timestep too small" within the first 15 us. `signoff/pending`
-lists every unmet row with its figures.
+Under the three drives at tt, C_net of INP is +2.2 pF differential, -2.4 pF
+single-ended and -7.0 pF common mode. The fast mismatch samples read 39.4 to 39.8 dB and
+0.06 to 0.28 GOhm, with the differential output within 1.1 mV of zero at the operating
+point. The CI run took 1147 s of wall time.
 
 ## Building and testing
 
@@ -70,6 +77,20 @@ On a fresh machine:
   RTL, then runs every channel bench at tt and prints its figures.
 - `make test` runs the unit tests of the measurement code and `signoff run` on every
   configuration in `signoff/`, then prints `signoff/pending`. CI runs this command.
+- `make review` runs the design review's own runs at tt, which no row judges: the
+  differential output with 1 mV in series with one input gate, and the `kick` bench.
+
+## Departures and simulation measures
+
+- The specification names sg13_lv devices. The OTA's input pairs, the booster's servo
+  device and every switch on a pseudo-resistor node are thick-oxide sg13_hv devices,
+  because the kit's sg13_lv gate current (about 2.6 pA/um2 at 0.55 V, tt, 27 C) would move
+  those teraohm nodes by volts and its shot noise alone would exceed the noise limit.
+- The operating-point benches (`ac`, `mc`, `noise`, `stab`) raise the 55 mOhm series
+  resistor inside the kit's `cap_cmim` to 1 kOhm in the released circuit that they
+  simulate, because 18 S a unit hides a pseudo-resistor's conductance below double
+  precision and ngspice then finds no operating point. The DC solution is the same, and
+  each unit's pole stays above 1 GHz. The transient benches use the kit's model as it is.
 
 ## Layout of the sources
 
@@ -77,7 +98,7 @@ On a fresh machine:
 |---|---|
 | `xschem/` | leaf device lists (`*.cir`, the reason for each size beside the device), the schematics that `draw.py` types out from them, the array generator `arrays.py` and the project's symbols |
 | `spice/` | the hand-written channel subcircuit and the estimated wire loads |
-| `benches/` | ngspice decks, the controller's d_cosim harness and the sine fit |
+| `benches/` | ngspice decks, the controller's d_cosim harness, the sine fit, the operating-point release (`release_op.sh`, `opfigures.py`) and the review runs |
 | `rtl/` | the test controller |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | the design review table and the design-failure notes |
