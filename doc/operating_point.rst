@@ -91,3 +91,17 @@ Attempts before the fix
 The raised resistor is a simulation measure of the benches only. It changes no DC
 solution, and with 100 fF units it puts each unit's pole above 1 GHz, far above the
 10 MHz that any bench reaches. The transient benches keep the kit's model as it is.
+
+Bench slips met on the way
+--------------------------
+
+- ``listing runnable`` drops ``.temp``, so the first released circuits of the fast and
+  slow corners simulated at 27 C (the log read "TEMP = 27"). ``release_op.sh`` now copies
+  the ``.temp`` line of ``run.sp`` into the listing and removes the listing when it
+  cannot, so the run fails instead.
+- A lower or upper corner outside the sweep left its ``meas`` empty, and the lines that
+  used it voided the whole ``ac`` run, gain and Zin included. The corners now start from
+  a sentinel of 0, print only when found, and are listed in the bench's ``may_fail``.
+- With the whole channel and the loop-gain harness in one deck, the released operating
+  point fell back to gmin stepping at tt. The ``stab`` deck now holds the harness alone,
+  and the minimum of Re{Y_pin} moved to ``ac``.

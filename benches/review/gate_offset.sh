@@ -1,8 +1,8 @@
 #!/bin/sh
-# Differential output at the released operating point, as built and with 1 mV in series
-# with one NMOS input gate. With the DC loop closed through Rf the output moves by about
-# the offset, not by the OTA's open-loop gain times it.
 set -eu
+
+# With the DC loop closed through Rf, 1 mV in series with one NMOS gate moves the
+# differential output by about 1 mV, not by the OTA's open-loop gain times it.
 
 corner=${1:-tt}
 folder=build/review/gate_offset
