@@ -11,9 +11,6 @@ include mk/rtl.mk
 
 netlists: xschem-netlists
 
-xschem/cap_in.cir xschem/cap_booster.cir: xschem/arrays.py
-	$(PYTHON) xschem/arrays.py
-
 # BENCHES AT TYPICAL
 # Every bench runs and prints its figures even when an earlier one misses a row.
 bench: netlists rtl

@@ -121,7 +121,9 @@ Review of the first cut
      - the schematics are generated
      - medium
      - the schematics become the source
-     - not done; ``draw.py`` and ``arrays.py`` still type them out
+     - done. The schematics are edited as the source and every capacitor array is a
+       vector instance; the netlists built from them matched the generated ones
+       device for device when the generators were removed
    * - R15
      - the thick-oxide NMOS gate voltage sets the stack's headroom
      - high
