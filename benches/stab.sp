@@ -15,7 +15,7 @@ cpad_tin tin 0 1p
 * loops. The wire loads of XP and XN go to ground for the same reason.
 .subckt stab_loop INP INN OUTP OUTN OTA_P OTA_N VCM TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
 xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
-xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB VBPT IREF VCP VCN VDD VSS ota
+xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
 xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
 xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res

@@ -6,7 +6,7 @@
 xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
 
 * AMPLIFIER
-xota INP_S INN_S GPP GPN OUTP OUTN VCMFB VBPT IREF VCP VCN VDD VSS ota
+xota INP_S INN_S GPP GPN OUTP OUTN VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
 xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
 

@@ -12,6 +12,7 @@ C {devices/iopin.sym} 0 200 0 0 {name=p4 lab=GPN}
 C {devices/iopin.sym} 0 240 0 0 {name=p5 lab=OUTP}
 C {devices/iopin.sym} 0 280 0 0 {name=p6 lab=OUTN}
 C {devices/iopin.sym} 0 320 0 0 {name=p7 lab=VCMFB}
+C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=TN}
 C {devices/iopin.sym} 0 360 0 0 {name=p8 lab=VBPT}
 C {devices/iopin.sym} 0 400 0 0 {name=p9 lab=VBNT}
 C {devices/iopin.sym} 0 440 0 0 {name=p10 lab=VCP}
