@@ -29,6 +29,7 @@ op
 let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
 let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
 let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
+let op_dev = max(op_dev, abs(v(xdut.a) - v(xdut.m)))
 let op_dev_mv = op_dev*1e3
 set released = $curplot
 

@@ -17,7 +17,10 @@ cpad_tin tin 0 1p
 xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
 xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
-xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
+xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
+xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
+xrm_a A M SET SET_B VDD VSS pseudo_res
+xrm_b A M SET SET_B VDD VSS pseudo_res
 xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res
 xrf_n OUTP INN_S SET SET_B VDD VSS pseudo_res
 xrg_p GPP VBP SET SET_B VDD VSS pseudo_res
@@ -64,6 +67,7 @@ source released.sp
 op
 let op_dev = max(abs(v(xloop.inp_s) - v(loop_outn)), abs(v(xloop.inn_s) - v(loop_outp)))
 let op_dev = max(op_dev, max(abs(v(xloop.gpp) - v(xloop.vbp)), abs(v(xloop.gpn) - v(xloop.vbp))))
+let op_dev = max(op_dev, abs(v(xloop.a) - v(xloop.m)))
 let op_dev_mv = op_dev*1e3
 set released = $curplot
 

@@ -8,7 +8,14 @@ xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
 * AMPLIFIER
 xota INP_S INN_S GPP GPN OUTP OUTN VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
-xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN cap_in
+xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
+
+* INPUT COMMON-MODE LOOP
+* Two pseudo-resistors in parallel hold A at M. About 3 fA of leakage into A at tt
+* leaves 11 mV across one of them.
+xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
+xrm_a A M SET SET_B VDD VSS pseudo_res
+xrm_b A M SET SET_B VDD VSS pseudo_res
 
 * FEEDBACK PSEUDO-RESISTORS
 xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res
