@@ -7,6 +7,7 @@
 
 * SUPPLY RAMP AND RESET
 * RST_N is held low for 20 ms after VDD is valid, then released.
+.option method=gear
 .param ramp=10u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 iref vdd iref 100n
@@ -19,15 +20,25 @@ xdut inp inn outp outn tin iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 vil
 cload_p outp 0 2p
 cload_n outn 0 2p
 
-.save v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
+.save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
 
 .control
+* FLATTENED CAPACITORS
+* Both ramps run on a listing in which each cap_cmim unit's series resistor is dropped
+* (flatten_caps.sh), because at 55 mOhm it makes the teraohm nodes drift.
+listing runnable > flat.sp
+shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
+source flat.sp
+save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
 tran 5u 121m 0 5u
 let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
 meas tran dev_fast find dev at=120.01m
-alterparam ramp=1m
-reset
+
+* The second ramp is set on the same listing, at the supply of the first run.
+let vsup = vecmax(v(vdd))
+alter @vdd[pwl] = [ 0 0 1m $&vsup ]
+alter @vrst[pwl] = [ 0 0 21m 0 21.01m $&vsup ]
 tran 5u 122m 0 5u
 let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))

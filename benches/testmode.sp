@@ -33,6 +33,14 @@ rtin tin_d tin 1k
 .save v(outp) v(outn) v(busy)
 
 .control
+* FLATTENED CAPACITORS
+* The run uses a listing in which each cap_cmim unit's series resistor is dropped
+* (flatten_caps.sh), because at 55 mOhm it makes the teraohm nodes drift.
+listing runnable > flat.sp
+shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
+source flat.sp
+save v(outp) v(outn) v(busy)
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -11,9 +11,9 @@ xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
 xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
 
 * INPUT COMMON-MODE LOOP
-* Two pseudo-resistors in parallel hold A at M. About 3 fA of leakage into A at tt
-* leaves 11 mV across one of them.
 xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
+* Two pseudo-resistors in parallel: with one, the released operating point at tt
+* falls back to gmin stepping.
 xrm_a A M SET SET_B VDD VSS pseudo_res
 xrm_b A M SET SET_B VDD VSS pseudo_res
 

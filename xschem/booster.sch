@@ -20,53 +20,53 @@ C {devices/iopin.sym} 0 520 0 0 {name=p12 lab=VBNY}
 C {devices/iopin.sym} 0 560 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=VSS}
 T {X LOAD
-The load is 90% of the tail, so the servo always sources the rest and X keeps its sign of control.} 140 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=0.27u l=10u ng=1 as=9.18e-14 ad=9.18e-14 ps=1.22e-06 pd=1.22e-06}
-C {devices/lab_pin.sym} 240 250 0 0 {name=l1 lab=XL1}
-C {devices/lab_pin.sym} 200 220 0 0 {name=l2 lab=VBPB}
-C {devices/lab_pin.sym} 240 190 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 240 220 0 1 {name=l4 lab=VDD}
-T {w=0.27u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
-T {strong inversion, 18 nA, low current noise into
-X} 320 204 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.27u l=10u ng=1 as=9.18e-14 ad=9.18e-14 ps=1.22e-06 pd=1.22e-06}
-C {devices/lab_pin.sym} 240 370 0 0 {name=l5 lab=XL2}
-C {devices/lab_pin.sym} 200 340 0 0 {name=l6 lab=VBPB}
-C {devices/lab_pin.sym} 240 310 0 1 {name=l7 lab=XL1}
-C {devices/lab_pin.sym} 240 340 0 1 {name=l8 lab=VDD}
-T {w=0.27u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
-T {series: L 20u} 320 324 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 220 460 0 0 {name=MXLC model=sg13_lv_pmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+The load is about 90% of the tail, so the servo always sources the rest and X keeps its sign of
+control. Its cascode source sits near VBPB, so X must stay below about 0.7 V.} 140 80 0 0 0.35 0.35 {layer=4}
+C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {devices/lab_pin.sym} 240 190 0 0 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 200 220 0 0 {name=l182 lab=VBPB}
+C {devices/lab_pin.sym} 240 250 0 0 {name=l183 lab=XL1}
+C {devices/lab_pin.sym} 240 220 0 1 {name=l184 lab=VDD}
+T {w=0.47u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
+T {strong inversion, 22 nA, four in series for flicker area} 320 204 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {devices/lab_pin.sym} 240 310 0 0 {name=l185 lab=XL1C}
+C {devices/lab_pin.sym} 200 340 0 0 {name=l186 lab=VBPB}
+C {devices/lab_pin.sym} 240 370 0 0 {name=l187 lab=XL2}
+C {devices/lab_pin.sym} 240 340 0 1 {name=l188 lab=VDD}
+T {w=0.47u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
+T {series: L 40u, W/L of the load replica} 320 324 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 220 460 0 0 {name=MXLC model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
 C {devices/lab_pin.sym} 240 490 0 0 {name=l9 lab=X}
 C {devices/lab_pin.sym} 200 460 0 0 {name=l10 lab=VBPBC}
 C {devices/lab_pin.sym} 240 430 0 1 {name=l11 lab=XL2}
 C {devices/lab_pin.sym} 240 460 0 1 {name=l12 lab=VDD}
-T {w=0.5u l=2u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
-T {cascode: X conductance below 10 pS} 320 444 0 0 0.25 0.25 {}
+T {w=0.15u l=10u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
+T {cascode, long so that its source leaves X 0.15 V at tt} 320 444 0 0 0.25 0.25 {}
 T {CROSS-COUPLED PAIR} 1160 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=0.2u l=10u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l13 lab=X}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l14 lab=Y}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l15 lab=SA}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l16 lab=VSS}
-T {w=2u l=2u ng=1} 1340 170 0 0 0.25 0.25 {layer=13}
-T {20 nA, weak inversion, gm about 0.55 uS} 1340 184 0 0 0.25 0.25 {}
+T {w=0.2u l=10u ng=1} 1340 170 0 0 0.25 0.25 {layer=13}
+T {25 nA, narrow and long: its VGS drops SA, so MA keeps its VDS with X near 0.68 V} 1340 184 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 1240 320 0 0 {name=MB model=sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l18 lab=X}
 C {devices/lab_pin.sym} 1260 350 0 0 {name=l19 lab=SBN}
 C {devices/lab_pin.sym} 1260 320 0 1 {name=l20 lab=VSS}
 T {w=2u l=2u ng=1} 1340 290 0 0 0.25 0.25 {layer=13}
-T {matches MA} 1340 304 0 0 0.25 0.25 {}
+T {wide: its small VGS keeps SB, and so tail B, out of triode} 1340 304 0 0 0.25 0.25 {}
 T {Y LOAD
 The extra sink raises the diode's gm, so 1/gd takes less from Rn = 2/gm - 1/gd.} 1640 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 1720 220 0 0 {name=MYD model=sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {symbols/pmos.sym} 1720 220 0 0 {name=MYD model=sg13_lv_pmos w=0.5u l=6u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 1740 250 0 0 {name=l21 lab=Y}
 C {devices/lab_pin.sym} 1700 220 0 0 {name=l22 lab=Y}
 C {devices/lab_pin.sym} 1740 190 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1740 220 0 1 {name=l24 lab=VDD}
-T {w=4u l=2u ng=1} 1820 190 0 0 0.25 0.25 {layer=13}
-T {diode, 80 nA, weak inversion} 1820 204 0 0 0.25 0.25 {}
+T {w=0.5u l=6u ng=1} 1820 190 0 0 0.25 0.25 {layer=13}
+T {diode, 85 nA, moderate inversion, sets Y near 0.72 V} 1820 204 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 1720 340 0 0 {name=MYS model=sg13_lv_nmos w=0.6u l=4u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 1740 310 0 1 {name=l25 lab=Y}
 C {devices/lab_pin.sym} 1700 340 0 0 {name=l26 lab=VBNY}
@@ -75,20 +75,20 @@ C {devices/lab_pin.sym} 1740 340 0 1 {name=l28 lab=VSS}
 T {w=0.6u l=4u ng=1} 1820 310 0 0 0.25 0.25 {layer=13}
 T {60 nA extra into the diode} 1820 324 0 0 0.25 0.25 {}
 T {TAILS} 2480 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 2560 200 0 0 {name=MTA1 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 2580 170 0 1 {name=l29 lab=TA1}
-C {devices/lab_pin.sym} 2540 200 0 0 {name=l30 lab=VBNB}
-C {devices/lab_pin.sym} 2580 230 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 2580 200 0 1 {name=l32 lab=VSS}
-T {w=0.3u l=10u ng=1} 2660 170 0 0 0.25 0.25 {layer=13}
-T {strong inversion, 20 nA} 2660 184 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 2560 320 0 0 {name=MTA2 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 2580 290 0 1 {name=l33 lab=TA2}
-C {devices/lab_pin.sym} 2540 320 0 0 {name=l34 lab=VBNB}
-C {devices/lab_pin.sym} 2580 350 0 0 {name=l35 lab=TA1}
-C {devices/lab_pin.sym} 2580 320 0 1 {name=l36 lab=VSS}
-T {w=0.3u l=10u ng=1} 2660 290 0 0 0.25 0.25 {layer=13}
-T {series: L 20u} 2660 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 2560 200 0 0 {name=MTA1 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 2580 170 0 1 {name=l197 lab=TA1}
+C {devices/lab_pin.sym} 2540 200 0 0 {name=l198 lab=VBNB}
+C {devices/lab_pin.sym} 2580 230 0 0 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 2580 200 0 1 {name=l200 lab=VSS}
+T {w=0.6u l=10u ng=1} 2660 170 0 0 0.25 0.25 {layer=13}
+T {strong inversion, 25 nA, four in series for flicker area} 2660 184 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 2560 320 0 0 {name=MTA2 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 2580 290 0 1 {name=l201 lab=TA2}
+C {devices/lab_pin.sym} 2540 320 0 0 {name=l202 lab=VBNB}
+C {devices/lab_pin.sym} 2580 350 0 0 {name=l203 lab=TA1C}
+C {devices/lab_pin.sym} 2580 320 0 1 {name=l204 lab=VSS}
+T {w=0.6u l=10u ng=1} 2660 290 0 0 0.25 0.25 {layer=13}
+T {series: L 40u, W/L of the tail replica} 2660 304 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 2560 440 0 0 {name=MTAC model=sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 2580 410 0 1 {name=l37 lab=SA}
 C {devices/lab_pin.sym} 2540 440 0 0 {name=l38 lab=VBNBC}
@@ -96,19 +96,19 @@ C {devices/lab_pin.sym} 2580 470 0 0 {name=l39 lab=TA2}
 C {devices/lab_pin.sym} 2580 440 0 1 {name=l40 lab=VSS}
 T {w=0.5u l=2u ng=1} 2660 410 0 0 0.25 0.25 {layer=13}
 T {cascode} 2660 424 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 2560 560 0 0 {name=MTB1 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 2580 530 0 1 {name=l41 lab=TB1}
-C {devices/lab_pin.sym} 2540 560 0 0 {name=l42 lab=VBNB}
-C {devices/lab_pin.sym} 2580 590 0 0 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 2580 560 0 1 {name=l44 lab=VSS}
-T {w=0.3u l=10u ng=1} 2660 530 0 0 0.25 0.25 {layer=13}
+C {symbols/nmos.sym} 2560 560 0 0 {name=MTB1 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 2580 530 0 1 {name=l213 lab=TB1}
+C {devices/lab_pin.sym} 2540 560 0 0 {name=l214 lab=VBNB}
+C {devices/lab_pin.sym} 2580 590 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 2580 560 0 1 {name=l216 lab=VSS}
+T {w=0.6u l=10u ng=1} 2660 530 0 0 0.25 0.25 {layer=13}
 T {matches MTA1} 2660 544 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 2560 680 0 0 {name=MTB2 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 2580 650 0 1 {name=l45 lab=TB2}
-C {devices/lab_pin.sym} 2540 680 0 0 {name=l46 lab=VBNB}
-C {devices/lab_pin.sym} 2580 710 0 0 {name=l47 lab=TB1}
-C {devices/lab_pin.sym} 2580 680 0 1 {name=l48 lab=VSS}
-T {w=0.3u l=10u ng=1} 2660 650 0 0 0.25 0.25 {layer=13}
+C {symbols/nmos.sym} 2560 680 0 0 {name=MTB2 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 2580 650 0 1 {name=l217 lab=TB2}
+C {devices/lab_pin.sym} 2540 680 0 0 {name=l218 lab=VBNB}
+C {devices/lab_pin.sym} 2580 710 0 0 {name=l219 lab=TB1C}
+C {devices/lab_pin.sym} 2580 680 0 1 {name=l220 lab=VSS}
+T {w=0.6u l=10u ng=1} 2660 650 0 0 0.25 0.25 {layer=13}
 T {matches MTA2} 2660 664 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 2560 800 0 0 {name=MTBC model=sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 2580 770 0 1 {name=l49 lab=SBN}
@@ -133,15 +133,15 @@ C {devices/lab_pin.sym} 2960 320 0 1 {name=l60 lab=VDD}
 T {w=0.5u l=0.13u ng=1} 3040 290 0 0 0.25 0.25 {layer=13}
 T {completes the gate} 3040 304 0 0 0.25 0.25 {}
 T {SERVO
-At DC the servo device is a diode from VDD to X, so X settles one Vsg below VDD.} 3300 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos_hv.sym} 3380 220 0 0 {name=MS model=sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.4e-12 ps=4.136e-05 pd=2.068e-05}
+At DC the servo device is a diode from VDD to X, so X settles one Vsg below VDD. Cz gives the
+integrator its proportional path, a flat damping conductance g = G0 Cz/(Cs + Cz).} 3300 80 0 0 0.35 0.35 {layer=4}
+C {symbols/pmos_hv.sym} 3380 220 0 0 {name=MS model=sg13_hv_pmos w=5u l=5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 3400 250 0 0 {name=l61 lab=X}
 C {devices/lab_pin.sym} 3360 220 0 0 {name=l62 lab=G}
 C {devices/lab_pin.sym} 3400 190 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 3400 220 0 1 {name=l64 lab=VDD}
-T {w=20u l=4u ng=2} 3480 190 0 0 0.25 0.25 {layer=13}
-T {thick oxide: no gate current into the filter, 2
-nA at Vsg 0.45} 3480 204 0 0 0.25 0.25 {}
+T {w=5u l=5u ng=1} 3480 190 0 0 0.25 0.25 {layer=13}
+T {thick oxide: no gate current into the filter; about 2 nA, X near 0.68 V at tt} 3480 204 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 3380 340 0 0 {name=MR1 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
 C {devices/lab_pin.sym} 3400 370 0 0 {name=l65 lab=R1}
 C {devices/lab_pin.sym} 3360 340 0 0 {name=l66 lab=X}
@@ -157,11 +157,11 @@ C {devices/lab_pin.sym} 3400 430 0 1 {name=l71 lab=G}
 C {devices/lab_pin.sym} 3400 460 0 1 {name=l72 lab=R1}
 T {w=0.15u l=10u ng=1} 3480 430 0 0 0.25 0.25 {layer=13}
 T {mirror of MR1} 3480 444 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3380 580 0 0 {name=CS[49:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3380 580 0 0 {name=CS[199:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
 C {devices/lab_pin.sym} 3380 550 0 0 {name=l73 lab=G}
 C {devices/lab_pin.sym} 3380 610 0 0 {name=l74 lab=VDD}
-T {50 x w=8.11u l=8.11u} 3480 550 0 0 0.25 0.25 {layer=13}
-T {100 fF unit, Cs 5 pF sets the servo corner} 3480 564 0 0 0.25 0.25 {}
+T {200 x w=8.11u l=8.11u} 3480 550 0 0 0.25 0.25 {layer=13}
+T {Cs 20 pF, tau near 34 s at tt} 3480 564 0 0 0.25 0.25 {}
 T {ACQUIRE SWITCH} 5840 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos_hv.sym} 5920 200 0 0 {name=MNQ model=sg13_hv_nmos w=0.3u l=0.45u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 5940 170 0 1 {name=l173 lab=X}
@@ -177,3 +177,50 @@ C {devices/lab_pin.sym} 5940 290 0 1 {name=l179 lab=G}
 C {devices/lab_pin.sym} 5940 320 0 1 {name=l180 lab=VDD}
 T {w=0.3u l=0.45u ng=1} 6020 290 0 0 0.25 0.25 {layer=13}
 T {completes the gate near 0.75 V} 6020 304 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {devices/lab_pin.sym} 6440 170 0 0 {name=l189 lab=XL1}
+C {devices/lab_pin.sym} 6400 200 0 0 {name=l190 lab=VBPB}
+C {devices/lab_pin.sym} 6440 230 0 0 {name=l191 lab=XL1B}
+C {devices/lab_pin.sym} 6440 200 0 1 {name=l192 lab=VDD}
+T {w=0.47u l=10u ng=1} 6520 170 0 0 0.25 0.25 {layer=13}
+T {series} 6520 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 6420 320 0 0 {name=MXL4 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {devices/lab_pin.sym} 6440 290 0 0 {name=l193 lab=XL1B}
+C {devices/lab_pin.sym} 6400 320 0 0 {name=l194 lab=VBPB}
+C {devices/lab_pin.sym} 6440 350 0 0 {name=l195 lab=XL1C}
+C {devices/lab_pin.sym} 6440 320 0 1 {name=l196 lab=VDD}
+T {w=0.47u l=10u ng=1} 6520 290 0 0 0.25 0.25 {layer=13}
+T {series} 6520 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6920 440 0 0 {name=MTA3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6940 410 0 1 {name=l205 lab=TA1B}
+C {devices/lab_pin.sym} 6900 440 0 0 {name=l206 lab=VBNB}
+C {devices/lab_pin.sym} 6940 470 0 0 {name=l207 lab=TA1}
+C {devices/lab_pin.sym} 6940 440 0 1 {name=l208 lab=VSS}
+T {w=0.6u l=10u ng=1} 7020 410 0 0 0.25 0.25 {layer=13}
+T {series} 7020 424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6920 560 0 0 {name=MTA4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6940 530 0 1 {name=l209 lab=TA1C}
+C {devices/lab_pin.sym} 6900 560 0 0 {name=l210 lab=VBNB}
+C {devices/lab_pin.sym} 6940 590 0 0 {name=l211 lab=TA1B}
+C {devices/lab_pin.sym} 6940 560 0 1 {name=l212 lab=VSS}
+T {w=0.6u l=10u ng=1} 7020 530 0 0 0.25 0.25 {layer=13}
+T {series} 7020 544 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 7420 680 0 0 {name=MTB3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 7440 650 0 1 {name=l221 lab=TB1B}
+C {devices/lab_pin.sym} 7400 680 0 0 {name=l222 lab=VBNB}
+C {devices/lab_pin.sym} 7440 710 0 0 {name=l223 lab=TB1}
+C {devices/lab_pin.sym} 7440 680 0 1 {name=l224 lab=VSS}
+T {w=0.6u l=10u ng=1} 7520 650 0 0 0.25 0.25 {layer=13}
+T {series} 7520 664 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 7420 800 0 0 {name=MTB4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 7440 770 0 1 {name=l225 lab=TB1C}
+C {devices/lab_pin.sym} 7400 800 0 0 {name=l226 lab=VBNB}
+C {devices/lab_pin.sym} 7440 830 0 0 {name=l227 lab=TB1B}
+C {devices/lab_pin.sym} 7440 800 0 1 {name=l228 lab=VSS}
+T {w=0.6u l=10u ng=1} 7520 770 0 0 0.25 0.25 {layer=13}
+T {series} 7520 784 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3380 760 0 0 {name=CZ model=cap_cmim w=4.4e-06 l=4.4e-06 m=1}
+C {devices/lab_pin.sym} 3380 730 0 0 {name=l900 lab=G}
+C {devices/lab_pin.sym} 3380 790 0 0 {name=l901 lab=X}
+T {1 x 4.4u x 4.4u} 3480 730 0 0 0.25 0.25 {layer=13}
+T {about 30 fF: the servo's flat damping g is G0 Cz/(Cs + Cz)} 3480 744 0 0 0.25 0.25 {}
