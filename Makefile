@@ -21,6 +21,7 @@ bench: netlists rtl
 review: netlists rtl
 	@mkdir -p build/review
 	sh benches/review/gate_offset.sh tt
+	for corner in slow tt fast; do sh benches/review/settle_switch.sh $$corner || exit 1; done
 	signoff sim $(CONFIG) kick --corner tt
 
 # SIGN-OFF

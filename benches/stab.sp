@@ -19,12 +19,12 @@ xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
 xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
 xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
-xrm_a A M SET SET_B VDD VSS pseudo_res
-xrm_b A M SET SET_B VDD VSS pseudo_res
-xrf_p OUTN INP_S SET SET_B VDD VSS pseudo_res
-xrf_n OUTP INN_S SET SET_B VDD VSS pseudo_res
-xrg_p GPP VBP SET SET_B VDD VSS pseudo_res
-xrg_n GPN VBP SET SET_B VDD VSS pseudo_res
+xrm_a A M SET SET_B VSS pseudo_res
+xrm_b A M SET SET_B VSS pseudo_res
+xrf_p INP_S OUTN SET SET_B VSS pseudo_res
+xrf_n INN_S OUTP SET SET_B VSS pseudo_res
+xrg_p GPP VBP SET SET_B VSS pseudo_res
+xrg_n GPN VBP SET SET_B VSS pseudo_res
 xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
 xwire_loads INP INN INP_S INN_S OUTP OUTN VSS VSS VSS wire_loads
 .ends

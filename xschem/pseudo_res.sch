@@ -9,8 +9,8 @@ C {devices/iopin.sym} 0 80 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} 0 120 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} 0 160 0 0 {name=p3 lab=SET}
 C {devices/iopin.sym} 0 200 0 0 {name=p4 lab=SET_B}
-C {devices/iopin.sym} 0 240 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} 0 280 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} 0 240 0 0 {name=p5 lab=VSS}
+T {A is the teraohm node, B the driven one.} 0 300 0 0 0.25 0.25 {}
 T {SERIES PAIRS
 Each gate sits on its outer terminal and each well on the inner node, so every
 device stays at or below threshold for either sign of A - B.} 140 80 0 0 0.35 0.35 {layer=4}
@@ -44,18 +44,21 @@ T {w=0.15u l=10u ng=1} 300 570 0 0 0.25 0.25 {layer=13}
 T {mirror of MPB1} 300 584 0 0 0.25 0.25 {}
 T {SETTLE SWITCH
 The pair carries at most about 10 fA before it saturates, while a thin-oxide switch
-leaks some 50 fA through its gate overlap, so the switch is thick-oxide.} 960 80 0 0 0.35 0.35 {layer=4}
+leaks some 50 fA through its gate overlap, so the switch is thick-oxide.
+MPS has its own well on B. With no body effect it conducts at mid-rail at ss, 0 C,
+1.08 V (5.4 MOhm at 0.6 V instead of 2.5 GOhm with the well at VDD), and its
+junction on A sees only the millivolts across the pair, not the supply.} 960 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos_hv.sym} 1040 240 0 0 {name=MNS model=sg13_hv_nmos w=0.3u l=0.45u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 1060 210 0 1 {name=l17 lab=A}
 C {devices/lab_pin.sym} 1020 240 0 0 {name=l18 lab=SET}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l19 lab=B}
 C {devices/lab_pin.sym} 1060 240 0 1 {name=l20 lab=VSS}
 T {w=0.3u l=0.45u ng=1} 1140 210 0 0 0.25 0.25 {layer=13}
-T {minimum thick-oxide size} 1140 224 0 0 0.25 0.25 {}
-C {symbols/pmos_hv.sym} 1040 360 0 0 {name=MPS model=sg13_hv_pmos w=0.3u l=0.45u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+T {minimum, its junctions on A leak to VSS} 1140 224 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 1040 360 0 0 {name=MPS model=sg13_hv_pmos w=0.6u l=0.45u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 1060 390 0 0 {name=l21 lab=A}
 C {devices/lab_pin.sym} 1020 360 0 0 {name=l22 lab=SET_B}
 C {devices/lab_pin.sym} 1060 330 0 1 {name=l23 lab=B}
-C {devices/lab_pin.sym} 1060 360 0 1 {name=l24 lab=VDD}
-T {w=0.3u l=0.45u ng=1} 1140 330 0 0 0.25 0.25 {layer=13}
-T {passes the levels that MNS cannot} 1140 344 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1060 360 0 1 {name=l24 lab=B}
+T {w=0.6u l=0.45u ng=1} 1140 330 0 0 0.25 0.25 {layer=13}
+T {own well on B, twice MNS for the mid-rail gap} 1140 344 0 0 0.25 0.25 {}
