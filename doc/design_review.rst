@@ -162,14 +162,20 @@ Review of the first cut
        converged. Single-device runs give 0.06 to 0.12 fA at tt and up to 6 fA at fast
        on these nodes. The released operating point puts every teraohm node within
        7.4 mV of its reference at tt and 0.25 mV at fast, which is the solver's tolerance
-       at tt rather than a leak (signoff run, tt and fast).
+       at tt rather than a leak (signoff run, tt and fast). With the pseudo-resistor's
+       settle switch reworked for R21, its leakage over the pair's conductance gives at
+       most 0.07 mV at fast, 0.38 mV at tt and 4.8 mV at slow, where the pair is 136 TOhm
+       (settle_switch.sh, each corner).
    * - R21
      - the settle switches do not close at slow
      - high
      - R_on times C below 2 ms at slow, by size or gate drive
-     - not done. At slow the reset operating point fails with the switches driven from
-       1.08 V, and also with 2.5 V and -1.4 V on their gates in a trial deck, so the
-       switches are not the only cause there.
+     - pseudo-resistor switch: MPS at 0.6/0.45 um in its own well on B, which removes its
+       body effect. At slow R_on is 3.3 MOhm at 0.6 V (2.5 GOhm before), 21.6 MOhm at
+       0.4 V and 93 MOhm at worst in the unused gap near 0.46 V, so R_on C is at most
+       0.11 ms on every node at its own voltage (settle_switch.sh, slow). The booster's
+       acquire gate and the hold switches are not changed. The channel at slow still has
+       no reset operating point.
 
 Second round
 ------------
