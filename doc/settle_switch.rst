@@ -136,8 +136,9 @@ which acts as a conductance and not as an offset.
 
 Slow is the tight corner. The pair there is 136 TOhm, so 0.035 fA of MNS junction
 leakage at 0.95 V is already 4.8 mV, within the 10 mV of the released operating point
-but not far below it. A wider MNS doubles this: with MNS at 0.6 um the offset at
-0.95 V reached 11 mV, which is why MNS stayed at the minimum.
+but not far below it. A wider MNS scales this: with MNS at 0.6 um the offset at 0.95 V
+reached 11 mV (settle_switch.sh, slow, with that size), which is why MNS stayed at the
+minimum.
 
 The leaf's capacitance at A with the switch off is 1.3 to 1.4 fF at every corner
 (settle_switch.sh), far below the 50 fF that a pin can spend on it.
@@ -161,8 +162,9 @@ Channel benches
      - gain 38.81 dB, f_lower 37.4 Hz, f_upper 15.0 kHz, op_dev_mv 0.13
      - gain 38.82 dB, f_lower 37.4 Hz, op_dev_mv 0.14
 
-The startup deviation is the booster's X against its servo node, which the switch does
-not reach. The slow corner of the channel has no operating point yet, so R21 is shown at
+The stab deck, whose harness instantiates the leaf too, gives pm_ota 91.3 deg, pm_cmfb
+81.6 deg and op_dev_mv 6.7 at tt (signoff sim stab, tt). The startup figure did not move
+with the switch, so what keeps it above 50 mV at tt lies elsewhere. The slow corner of the channel has no operating point yet, so R21 is shown at
 slow by the single-leaf runs above only.
 
 The ``startup`` deck at tt is numerically fragile under its trapezoidal integration.
