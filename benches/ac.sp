@@ -33,6 +33,19 @@ let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v
 let op_dev = max(op_dev, abs(v(xdut.a) - v(xdut.m)))
 let op_dev_mv = op_dev*1e3
 let vod_mv = (v(outp) - v(outn))*1e3
+
+* STACK MARGINS
+* Vds - Vdsat of every OTA stack device in mV, printed for the design review.
+let margin_mp1_mv = (abs(@n.xdut.xota.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xota.xmp1.nsg13_hv_pmos[vdss]))*1e3
+let margin_mp2_mv = (abs(@n.xdut.xota.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xota.xmp2.nsg13_hv_pmos[vdss]))*1e3
+let margin_mpc1_mv = (abs(@n.xdut.xota.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmpc1.nsg13_lv_pmos[vdss]))*1e3
+let margin_mpc2_mv = (abs(@n.xdut.xota.xmpc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmpc2.nsg13_lv_pmos[vdss]))*1e3
+let margin_mnc1_mv = (abs(@n.xdut.xota.xmnc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnc1.nsg13_lv_nmos[vdss]))*1e3
+let margin_mnc2_mv = (abs(@n.xdut.xota.xmnc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnc2.nsg13_lv_nmos[vdss]))*1e3
+let margin_mn1_mv = (abs(@n.xdut.xota.xmn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xota.xmn1.nsg13_hv_nmos[vdss]))*1e3
+let margin_mn2_mv = (abs(@n.xdut.xota.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xota.xmn2.nsg13_hv_nmos[vdss]))*1e3
+let margin_mnt1_mv = (abs(@n.xdut.xota.xmnt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnt1.nsg13_lv_nmos[vdss]))*1e3
+let margin_mnt2_mv = (abs(@n.xdut.xota.xmnt2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnt2.nsg13_lv_nmos[vdss]))*1e3
 set released = $curplot
 
 * DIFFERENTIAL
@@ -145,5 +158,17 @@ let cnet_diff_p_1hz = {$diff}.m_cnet_1hz
 let cnet_diff_p_10hz = {$diff}.m_cnet_10hz
 let cnet_diff_p_1khz = {$diff}.m_cnet_1khz
 print cnet_diff_p_1hz cnet_diff_p_10hz cnet_diff_p_1khz >> figures.txt
+
+let margin_mp1_mv = {$released}.margin_mp1_mv
+let margin_mp2_mv = {$released}.margin_mp2_mv
+let margin_mpc1_mv = {$released}.margin_mpc1_mv
+let margin_mpc2_mv = {$released}.margin_mpc2_mv
+let margin_mnc1_mv = {$released}.margin_mnc1_mv
+let margin_mnc2_mv = {$released}.margin_mnc2_mv
+let margin_mn1_mv = {$released}.margin_mn1_mv
+let margin_mn2_mv = {$released}.margin_mn2_mv
+let margin_mnt1_mv = {$released}.margin_mnt1_mv
+let margin_mnt2_mv = {$released}.margin_mnt2_mv
+print margin_mp1_mv margin_mp2_mv margin_mpc1_mv margin_mpc2_mv margin_mnc1_mv margin_mnc2_mv margin_mn1_mv margin_mn2_mv margin_mnt1_mv margin_mnt2_mv >> figures.txt
 .endc
 .end

@@ -42,191 +42,287 @@ C {devices/lab_pin.sym} 240 460 0 1 {name=l12 lab=VDD}
 T {w=1u l=2u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
 T {PMOS unit: 100 nA} 320 444 0 0 0.25 0.25 {}
 T {VCM
-The diode replicates the OTA's NMOS input at its current density. The tail's drop
-is a triode resistor rather than a diode, because a weak-inversion diode drops most
-when cold, where the thick-oxide VGS leaves the PMOS side of the stack the least room.} 680 80 0 0 0.35 0.35 {layer=4}
+The diode replicates the OTA's NMOS input at its current density and finger width.
+The tail's drop is a triode resistor rather than a diode, because a weak-inversion
+diode drops most when cold, where the thick-oxide VGS leaves the PMOS side of the
+stack the least room. It is sized for 50 mV of margin on the tail at slow.} 680 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos.sym} 760 260 0 0 {name=MC1 model=sg13_lv_pmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {devices/lab_pin.sym} 780 290 0 0 {name=l13 lab=VCM}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l14 lab=VBPT}
-C {devices/lab_pin.sym} 780 230 0 1 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 780 260 0 1 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 780 290 0 0 {name=l201 lab=VCM}
+C {devices/lab_pin.sym} 740 260 0 0 {name=l202 lab=VBPT}
+C {devices/lab_pin.sym} 780 230 0 1 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 780 260 0 1 {name=l204 lab=VDD}
 T {w=1u l=2u ng=1} 860 230 0 0 0.25 0.25 {layer=13}
 T {100 nA} 860 244 0 0 0.25 0.25 {}
-C {symbols/nmos_hv.sym} 760 380 0 0 {name=MC2 model=sg13_hv_nmos w=4u l=5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {devices/lab_pin.sym} 780 350 0 1 {name=l17 lab=VCM}
-C {devices/lab_pin.sym} 740 380 0 0 {name=l18 lab=VCM}
-C {devices/lab_pin.sym} 780 410 0 0 {name=l19 lab=VCL}
-C {devices/lab_pin.sym} 780 380 0 1 {name=l20 lab=VSS}
-T {w=4u l=5u ng=1} 860 350 0 0 0.25 0.25 {layer=13}
+C {symbols/nmos_hv.sym} 760 380 0 0 {name=MC2 model=sg13_hv_nmos w=40u l=2.5u ng=4 as=1.02e-11 ad=6.8e-12 ps=6.204e-05 pd=4.136e-05}
+C {devices/lab_pin.sym} 780 350 0 1 {name=l205 lab=VCM}
+C {devices/lab_pin.sym} 740 380 0 0 {name=l206 lab=VCM}
+C {devices/lab_pin.sym} 780 410 0 0 {name=l207 lab=VCL}
+C {devices/lab_pin.sym} 780 380 0 1 {name=l208 lab=VSS}
+T {w=40u l=2.5u ng=4} 860 350 0 0 0.25 0.25 {layer=13}
 T {input replica, 1/10 of MN1} 860 364 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 760 500 0 0 {name=MC3 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 780 470 0 1 {name=l21 lab=VCL}
-C {devices/lab_pin.sym} 740 500 0 0 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 780 530 0 0 {name=l23 lab=VC4}
-C {devices/lab_pin.sym} 780 500 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 780 470 0 1 {name=l209 lab=VCL}
+C {devices/lab_pin.sym} 740 500 0 0 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 780 530 0 0 {name=l211 lab=VC4}
+C {devices/lab_pin.sym} 780 500 0 1 {name=l212 lab=VSS}
 T {w=0.15u l=10u ng=1} 860 470 0 0 0.25 0.25 {layer=13}
-T {triode, tail drop 65 to 110 mV from slow to fast} 860 484 0 0 0.25 0.25 {}
+T {triode, tail drop about 0.16 V at slow} 860 484 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 760 620 0 0 {name=MC4 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 780 590 0 1 {name=l25 lab=VC4}
-C {devices/lab_pin.sym} 740 620 0 0 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 780 650 0 0 {name=l27 lab=VC5}
-C {devices/lab_pin.sym} 780 620 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 780 590 0 1 {name=l213 lab=VC4}
+C {devices/lab_pin.sym} 740 620 0 0 {name=l214 lab=VDD}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l215 lab=VC5}
+C {devices/lab_pin.sym} 780 620 0 1 {name=l216 lab=VSS}
 T {w=0.15u l=10u ng=1} 860 590 0 0 0.25 0.25 {layer=13}
 T {series} 860 604 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 760 740 0 0 {name=MC5 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 780 710 0 1 {name=l29 lab=VC5}
-C {devices/lab_pin.sym} 740 740 0 0 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 780 770 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 780 740 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 780 710 0 1 {name=l217 lab=VC5}
+C {devices/lab_pin.sym} 740 740 0 0 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l219 lab=VC6}
+C {devices/lab_pin.sym} 780 740 0 1 {name=l220 lab=VSS}
 T {w=0.15u l=10u ng=1} 860 710 0 0 0.25 0.25 {layer=13}
-T {series: L 30u} 860 724 0 0 0.25 0.25 {}
+T {series} 860 724 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 760 860 0 0 {name=MC6 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 780 830 0 1 {name=l221 lab=VC6}
+C {devices/lab_pin.sym} 740 860 0 0 {name=l222 lab=VDD}
+C {devices/lab_pin.sym} 780 890 0 0 {name=l223 lab=VC7}
+C {devices/lab_pin.sym} 780 860 0 1 {name=l224 lab=VSS}
+T {w=0.15u l=10u ng=1} 860 830 0 0 0.25 0.25 {layer=13}
+T {series} 860 844 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 760 980 0 0 {name=MC7 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 780 950 0 1 {name=l225 lab=VC7}
+C {devices/lab_pin.sym} 740 980 0 0 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 780 1010 0 0 {name=l227 lab=VC8}
+C {devices/lab_pin.sym} 780 980 0 1 {name=l228 lab=VSS}
+T {w=0.15u l=10u ng=1} 860 950 0 0 0.25 0.25 {layer=13}
+T {series} 860 964 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 760 1100 0 0 {name=MC8 model=sg13_lv_nmos w=0.15u l=5u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 780 1070 0 1 {name=l229 lab=VC8}
+C {devices/lab_pin.sym} 740 1100 0 0 {name=l230 lab=VDD}
+C {devices/lab_pin.sym} 780 1130 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 780 1100 0 1 {name=l232 lab=VSS}
+T {w=0.15u l=5u ng=1} 860 1070 0 0 0.25 0.25 {layer=13}
+T {series: L 55u} 860 1084 0 0 0.25 0.25 {}
 T {VPIN} 1580 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos.sym} 1660 200 0 0 {name=MI1 model=sg13_lv_pmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {devices/lab_pin.sym} 1680 230 0 0 {name=l33 lab=VPIN}
-C {devices/lab_pin.sym} 1640 200 0 0 {name=l34 lab=VBPT}
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 1680 200 0 1 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 1680 230 0 0 {name=l233 lab=VPIN}
+C {devices/lab_pin.sym} 1640 200 0 0 {name=l234 lab=VBPT}
+C {devices/lab_pin.sym} 1680 170 0 1 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 1680 200 0 1 {name=l236 lab=VDD}
 T {w=1u l=2u ng=1} 1760 170 0 0 0.25 0.25 {layer=13}
 T {100 nA, own branch so injection leaves VCM quiet} 1760 184 0 0 0.25 0.25 {}
-C {symbols/nmos_hv.sym} 1660 320 0 0 {name=MI2 model=sg13_hv_nmos w=4u l=5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {devices/lab_pin.sym} 1680 290 0 1 {name=l37 lab=VPIN}
-C {devices/lab_pin.sym} 1640 320 0 0 {name=l38 lab=VPIN}
-C {devices/lab_pin.sym} 1680 350 0 0 {name=l39 lab=VPL}
-C {devices/lab_pin.sym} 1680 320 0 1 {name=l40 lab=VSS}
-T {w=4u l=5u ng=1} 1760 290 0 0 0.25 0.25 {layer=13}
+C {symbols/nmos_hv.sym} 1660 320 0 0 {name=MI2 model=sg13_hv_nmos w=40u l=2.5u ng=4 as=1.02e-11 ad=6.8e-12 ps=6.204e-05 pd=4.136e-05}
+C {devices/lab_pin.sym} 1680 290 0 1 {name=l237 lab=VPIN}
+C {devices/lab_pin.sym} 1640 320 0 0 {name=l238 lab=VPIN}
+C {devices/lab_pin.sym} 1680 350 0 0 {name=l239 lab=VPL}
+C {devices/lab_pin.sym} 1680 320 0 1 {name=l240 lab=VSS}
+T {w=40u l=2.5u ng=4} 1760 290 0 0 0.25 0.25 {layer=13}
 T {matches MC2} 1760 304 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 1660 440 0 0 {name=MI3 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 1680 410 0 1 {name=l41 lab=VPL}
-C {devices/lab_pin.sym} 1640 440 0 0 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 1680 470 0 0 {name=l43 lab=VI4}
-C {devices/lab_pin.sym} 1680 440 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1680 410 0 1 {name=l241 lab=VPL}
+C {devices/lab_pin.sym} 1640 440 0 0 {name=l242 lab=VDD}
+C {devices/lab_pin.sym} 1680 470 0 0 {name=l243 lab=VI4}
+C {devices/lab_pin.sym} 1680 440 0 1 {name=l244 lab=VSS}
 T {w=0.15u l=10u ng=1} 1760 410 0 0 0.25 0.25 {layer=13}
-T {matches MC3} 1760 424 0 0 0.25 0.25 {}
+T {triode, tail drop about 0.16 V at slow} 1760 424 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 1660 560 0 0 {name=MI4 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 1680 530 0 1 {name=l45 lab=VI4}
-C {devices/lab_pin.sym} 1640 560 0 0 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1680 590 0 0 {name=l47 lab=VI5}
-C {devices/lab_pin.sym} 1680 560 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 1680 530 0 1 {name=l245 lab=VI4}
+C {devices/lab_pin.sym} 1640 560 0 0 {name=l246 lab=VDD}
+C {devices/lab_pin.sym} 1680 590 0 0 {name=l247 lab=VI5}
+C {devices/lab_pin.sym} 1680 560 0 1 {name=l248 lab=VSS}
 T {w=0.15u l=10u ng=1} 1760 530 0 0 0.25 0.25 {layer=13}
-T {matches MC4} 1760 544 0 0 0.25 0.25 {}
+T {series} 1760 544 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 1660 680 0 0 {name=MI5 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 1680 650 0 1 {name=l49 lab=VI5}
-C {devices/lab_pin.sym} 1640 680 0 0 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 1680 710 0 0 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1680 680 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 1680 650 0 1 {name=l249 lab=VI5}
+C {devices/lab_pin.sym} 1640 680 0 0 {name=l250 lab=VDD}
+C {devices/lab_pin.sym} 1680 710 0 0 {name=l251 lab=VI6}
+C {devices/lab_pin.sym} 1680 680 0 1 {name=l252 lab=VSS}
 T {w=0.15u l=10u ng=1} 1760 650 0 0 0.25 0.25 {layer=13}
-T {matches MC5} 1760 664 0 0 0.25 0.25 {}
-T {VBP} 2120 80 0 0 0.35 0.35 {layer=4}
+T {series} 1760 664 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 1660 800 0 0 {name=MI6 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 1680 770 0 1 {name=l253 lab=VI6}
+C {devices/lab_pin.sym} 1640 800 0 0 {name=l254 lab=VDD}
+C {devices/lab_pin.sym} 1680 830 0 0 {name=l255 lab=VI7}
+C {devices/lab_pin.sym} 1680 800 0 1 {name=l256 lab=VSS}
+T {w=0.15u l=10u ng=1} 1760 770 0 0 0.25 0.25 {layer=13}
+T {series} 1760 784 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 1660 920 0 0 {name=MI7 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 1680 890 0 1 {name=l257 lab=VI7}
+C {devices/lab_pin.sym} 1640 920 0 0 {name=l258 lab=VDD}
+C {devices/lab_pin.sym} 1680 950 0 0 {name=l259 lab=VI8}
+C {devices/lab_pin.sym} 1680 920 0 1 {name=l260 lab=VSS}
+T {w=0.15u l=10u ng=1} 1760 890 0 0 0.25 0.25 {layer=13}
+T {series} 1760 904 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 1660 1040 0 0 {name=MI8 model=sg13_lv_nmos w=0.15u l=5u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 1680 1010 0 1 {name=l261 lab=VI8}
+C {devices/lab_pin.sym} 1640 1040 0 0 {name=l262 lab=VDD}
+C {devices/lab_pin.sym} 1680 1070 0 0 {name=l263 lab=VSS}
+C {devices/lab_pin.sym} 1680 1040 0 1 {name=l264 lab=VSS}
+T {w=0.15u l=5u ng=1} 1760 1010 0 0 0.25 0.25 {layer=13}
+T {series: L 55u} 1760 1024 0 0 0.25 0.25 {}
+T {VBP
+The replica sets the PMOS pair's current directly, since the pair has no top tail.} 2120 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 2200 200 0 0 {name=MP1 model=sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l53 lab=VBP}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l54 lab=IREF}
-C {devices/lab_pin.sym} 2220 230 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l265 lab=VBP}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l266 lab=IREF}
+C {devices/lab_pin.sym} 2220 230 0 0 {name=l267 lab=VSS}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l268 lab=VSS}
 T {w=1u l=4u ng=1} 2300 170 0 0 0.25 0.25 {layer=13}
 T {100 nA} 2300 184 0 0 0.25 0.25 {}
 C {symbols/pmos_hv.sym} 2200 320 0 0 {name=MP2 model=sg13_hv_pmos w=4u l=4u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {devices/lab_pin.sym} 2220 350 0 0 {name=l57 lab=VBP}
-C {devices/lab_pin.sym} 2180 320 0 0 {name=l58 lab=VBP}
-C {devices/lab_pin.sym} 2220 290 0 1 {name=l59 lab=VPH}
-C {devices/lab_pin.sym} 2220 320 0 1 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 2220 350 0 0 {name=l269 lab=VBP}
+C {devices/lab_pin.sym} 2180 320 0 0 {name=l270 lab=VBP}
+C {devices/lab_pin.sym} 2220 290 0 1 {name=l271 lab=VDD}
+C {devices/lab_pin.sym} 2220 320 0 1 {name=l272 lab=VDD}
 T {w=4u l=4u ng=1} 2300 290 0 0 0.25 0.25 {layer=13}
-T {input replica, 1/10 of MP1 in the OTA} 2300 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 2200 440 0 0 {name=MP3 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 2220 470 0 0 {name=l61 lab=VPH}
-C {devices/lab_pin.sym} 2180 440 0 0 {name=l62 lab=VSS}
-C {devices/lab_pin.sym} 2220 410 0 1 {name=l63 lab=VPM}
-C {devices/lab_pin.sym} 2220 440 0 1 {name=l64 lab=VDD}
-T {w=0.15u l=10u ng=1} 2300 410 0 0 0.25 0.25 {layer=13}
-T {triode, top tail drop about 0.1 V so MP1 stays
-saturated at slow} 2300 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 2200 560 0 0 {name=MP4 model=sg13_lv_pmos w=0.15u l=4u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 2220 590 0 0 {name=l65 lab=VPM}
-C {devices/lab_pin.sym} 2180 560 0 0 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 2220 530 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 2220 560 0 1 {name=l68 lab=VDD}
-T {w=0.15u l=4u ng=1} 2300 530 0 0 0.25 0.25 {layer=13}
-T {series: L 14u} 2300 544 0 0 0.25 0.25 {}
-T {NMOS CASCODE GATE} 2640 80 0 0 0.35 0.35 {layer=4}
+T {input replica, 1/10 of the OTA's MP1} 2300 304 0 0 0.25 0.25 {}
+T {NMOS CASCODE GATE
+A second VCM replica: the gate sits at the output common mode, so the NMOS cascode
+keeps its own VGS and the input pair keeps the rest of VGS_n at every corner.} 2640 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos.sym} 2720 200 0 0 {name=MN1 model=sg13_lv_pmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {devices/lab_pin.sym} 2740 230 0 0 {name=l69 lab=VCN}
-C {devices/lab_pin.sym} 2700 200 0 0 {name=l70 lab=VBPT}
-C {devices/lab_pin.sym} 2740 170 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 2740 200 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 2740 230 0 0 {name=l273 lab=VCN}
+C {devices/lab_pin.sym} 2700 200 0 0 {name=l274 lab=VBPT}
+C {devices/lab_pin.sym} 2740 170 0 1 {name=l275 lab=VDD}
+C {devices/lab_pin.sym} 2740 200 0 1 {name=l276 lab=VDD}
 T {w=1u l=2u ng=1} 2820 170 0 0 0.25 0.25 {layer=13}
 T {100 nA} 2820 184 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 2720 320 0 0 {name=MN2 model=sg13_lv_nmos w=0.2u l=1u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
-C {devices/lab_pin.sym} 2740 290 0 1 {name=l73 lab=VCN}
-C {devices/lab_pin.sym} 2700 320 0 0 {name=l74 lab=VCN}
-C {devices/lab_pin.sym} 2740 350 0 0 {name=l75 lab=N1}
-C {devices/lab_pin.sym} 2740 320 0 1 {name=l76 lab=VSS}
-T {w=0.2u l=1u ng=1} 2820 290 0 0 0.25 0.25 {layer=13}
-T {cascode replica, 1/10 of MNC1} 2820 304 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 2720 440 0 0 {name=MN3 model=sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {devices/lab_pin.sym} 2740 410 0 1 {name=l77 lab=N1}
-C {devices/lab_pin.sym} 2700 440 0 0 {name=l78 lab=N1}
-C {devices/lab_pin.sym} 2740 470 0 0 {name=l79 lab=N2}
-C {devices/lab_pin.sym} 2740 440 0 1 {name=l80 lab=VSS}
-T {w=0.5u l=2u ng=1} 2820 410 0 0 0.25 0.25 {layer=13}
-T {input pair Vds, 0.36 V at slow, 0.16 V at fast} 2820 424 0 0 0.25 0.25 {}
+C {symbols/nmos_hv.sym} 2720 320 0 0 {name=MN2 model=sg13_hv_nmos w=40u l=2.5u ng=4 as=1.02e-11 ad=6.8e-12 ps=6.204e-05 pd=4.136e-05}
+C {devices/lab_pin.sym} 2740 290 0 1 {name=l277 lab=VCN}
+C {devices/lab_pin.sym} 2700 320 0 0 {name=l278 lab=VCN}
+C {devices/lab_pin.sym} 2740 350 0 0 {name=l279 lab=N1}
+C {devices/lab_pin.sym} 2740 320 0 1 {name=l280 lab=VSS}
+T {w=40u l=2.5u ng=4} 2820 290 0 0 0.25 0.25 {layer=13}
+T {matches MC2} 2820 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 2720 440 0 0 {name=MN3 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 2740 410 0 1 {name=l281 lab=N1}
+C {devices/lab_pin.sym} 2700 440 0 0 {name=l282 lab=VDD}
+C {devices/lab_pin.sym} 2740 470 0 0 {name=l283 lab=N2}
+C {devices/lab_pin.sym} 2740 440 0 1 {name=l284 lab=VSS}
+T {w=0.15u l=10u ng=1} 2820 410 0 0 0.25 0.25 {layer=13}
+T {triode, tail drop about 0.16 V at slow} 2820 424 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 2720 560 0 0 {name=MN4 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 2740 530 0 1 {name=l81 lab=N2}
-C {devices/lab_pin.sym} 2700 560 0 0 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 2740 590 0 0 {name=l83 lab=N4}
-C {devices/lab_pin.sym} 2740 560 0 1 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 2740 530 0 1 {name=l285 lab=N2}
+C {devices/lab_pin.sym} 2700 560 0 0 {name=l286 lab=VDD}
+C {devices/lab_pin.sym} 2740 590 0 0 {name=l287 lab=N3}
+C {devices/lab_pin.sym} 2740 560 0 1 {name=l288 lab=VSS}
 T {w=0.15u l=10u ng=1} 2820 530 0 0 0.25 0.25 {layer=13}
-T {matches MC3, the tail's drop} 2820 544 0 0 0.25 0.25 {}
+T {series} 2820 544 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 2720 680 0 0 {name=MN5 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 2740 650 0 1 {name=l85 lab=N4}
-C {devices/lab_pin.sym} 2700 680 0 0 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 2740 710 0 0 {name=l87 lab=N5}
-C {devices/lab_pin.sym} 2740 680 0 1 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 2740 650 0 1 {name=l289 lab=N3}
+C {devices/lab_pin.sym} 2700 680 0 0 {name=l290 lab=VDD}
+C {devices/lab_pin.sym} 2740 710 0 0 {name=l291 lab=N4}
+C {devices/lab_pin.sym} 2740 680 0 1 {name=l292 lab=VSS}
 T {w=0.15u l=10u ng=1} 2820 650 0 0 0.25 0.25 {layer=13}
-T {matches MC4} 2820 664 0 0 0.25 0.25 {}
+T {series} 2820 664 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 2720 800 0 0 {name=MN6 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 2740 770 0 1 {name=l89 lab=N5}
-C {devices/lab_pin.sym} 2700 800 0 0 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 2740 830 0 0 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 2740 800 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 2740 770 0 1 {name=l293 lab=N4}
+C {devices/lab_pin.sym} 2700 800 0 0 {name=l294 lab=VDD}
+C {devices/lab_pin.sym} 2740 830 0 0 {name=l295 lab=N5}
+C {devices/lab_pin.sym} 2740 800 0 1 {name=l296 lab=VSS}
 T {w=0.15u l=10u ng=1} 2820 770 0 0 0.25 0.25 {layer=13}
-T {matches MC5} 2820 784 0 0 0.25 0.25 {}
+T {series} 2820 784 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 2720 920 0 0 {name=MN7 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 2740 890 0 1 {name=l297 lab=N5}
+C {devices/lab_pin.sym} 2700 920 0 0 {name=l298 lab=VDD}
+C {devices/lab_pin.sym} 2740 950 0 0 {name=l299 lab=N6}
+C {devices/lab_pin.sym} 2740 920 0 1 {name=l300 lab=VSS}
+T {w=0.15u l=10u ng=1} 2820 890 0 0 0.25 0.25 {layer=13}
+T {series} 2820 904 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 2720 1040 0 0 {name=MN8 model=sg13_lv_nmos w=0.15u l=5u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 2740 1010 0 1 {name=l301 lab=N6}
+C {devices/lab_pin.sym} 2700 1040 0 0 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} 2740 1070 0 0 {name=l303 lab=VSS}
+C {devices/lab_pin.sym} 2740 1040 0 1 {name=l304 lab=VSS}
+T {w=0.15u l=5u ng=1} 2820 1010 0 0 0.25 0.25 {layer=13}
+T {series: L 55u} 2820 1024 0 0 0.25 0.25 {}
 T {PMOS CASCODE GATE
-At slow the PMOS side of the stack has about 0.35 V for three devices, so the
-drop that sets the cascode gate is trimmed by L to split it between MP1 and MPC1.} 3160 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 3240 240 0 0 {name=MQ1 model=sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {devices/lab_pin.sym} 3260 210 0 1 {name=l93 lab=VCP}
-C {devices/lab_pin.sym} 3220 240 0 0 {name=l94 lab=IREF}
-C {devices/lab_pin.sym} 3260 270 0 0 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 3260 240 0 1 {name=l96 lab=VSS}
-T {w=1u l=4u ng=1} 3340 210 0 0 0.25 0.25 {layer=13}
-T {100 nA} 3340 224 0 0 0.25 0.25 {}
+The cascode gate hangs from a VCM replica raised by a fixed drop, so the PMOS cascode
+keeps that drop above the output common mode and the input pair takes whatever VDD
+leaves, which grows from slow to fast. QA carries the replica's 100 nA and the
+cascode replica's 100 nA.} 3160 80 0 0 0.35 0.35 {layer=4}
+C {symbols/pmos.sym} 3240 240 0 0 {name=MQ1 model=sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {devices/lab_pin.sym} 3260 270 0 0 {name=l305 lab=QA}
+C {devices/lab_pin.sym} 3220 240 0 0 {name=l306 lab=VBPT}
+C {devices/lab_pin.sym} 3260 210 0 1 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 3260 240 0 1 {name=l308 lab=VDD}
+T {w=2u l=2u ng=1} 3340 210 0 0 0.25 0.25 {layer=13}
+T {200 nA} 3340 224 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 3240 360 0 0 {name=MQ2 model=sg13_lv_pmos w=1.6u l=1u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06}
-C {devices/lab_pin.sym} 3260 390 0 0 {name=l97 lab=VCP}
-C {devices/lab_pin.sym} 3220 360 0 0 {name=l98 lab=VCP}
-C {devices/lab_pin.sym} 3260 330 0 1 {name=l99 lab=P1}
-C {devices/lab_pin.sym} 3260 360 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 3260 390 0 0 {name=l309 lab=VCP}
+C {devices/lab_pin.sym} 3220 360 0 0 {name=l310 lab=VCP}
+C {devices/lab_pin.sym} 3260 330 0 1 {name=l311 lab=QA}
+C {devices/lab_pin.sym} 3260 360 0 1 {name=l312 lab=VDD}
 T {w=1.6u l=1u ng=1} 3340 330 0 0 0.25 0.25 {layer=13}
 T {cascode replica, 1/10 of MPC1} 3340 344 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3240 480 0 0 {name=MQ3 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3260 510 0 0 {name=l101 lab=P1}
-C {devices/lab_pin.sym} 3220 480 0 0 {name=l102 lab=VSS}
-C {devices/lab_pin.sym} 3260 450 0 1 {name=l103 lab=P2}
-C {devices/lab_pin.sym} 3260 480 0 1 {name=l104 lab=VDD}
-T {w=0.15u l=10u ng=1} 3340 450 0 0 0.25 0.25 {layer=13}
-T {triode, tail and input drops, about 0.24 V} 3340 464 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 480 0 0 {name=MQ3 model=sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {devices/lab_pin.sym} 3260 450 0 1 {name=l313 lab=VCP}
+C {devices/lab_pin.sym} 3220 480 0 0 {name=l314 lab=IREF}
+C {devices/lab_pin.sym} 3260 510 0 0 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 3260 480 0 1 {name=l316 lab=VSS}
+T {w=1u l=4u ng=1} 3340 450 0 0 0.25 0.25 {layer=13}
+T {100 nA} 3340 464 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 3240 600 0 0 {name=MQ4 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3260 630 0 0 {name=l105 lab=P2}
-C {devices/lab_pin.sym} 3220 600 0 0 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 3260 570 0 1 {name=l107 lab=P3}
-C {devices/lab_pin.sym} 3260 600 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 3260 630 0 0 {name=l317 lab=QB}
+C {devices/lab_pin.sym} 3220 600 0 0 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 3260 570 0 1 {name=l319 lab=QA}
+C {devices/lab_pin.sym} 3260 600 0 1 {name=l320 lab=VDD}
 T {w=0.15u l=10u ng=1} 3340 570 0 0 0.25 0.25 {layer=13}
-T {series} 3340 584 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3240 720 0 0 {name=MQ5 model=sg13_lv_pmos w=0.15u l=4u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3260 750 0 0 {name=l109 lab=P3}
-C {devices/lab_pin.sym} 3220 720 0 0 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 3260 690 0 1 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 3260 720 0 1 {name=l112 lab=VDD}
-T {w=0.15u l=4u ng=1} 3340 690 0 0 0.25 0.25 {layer=13}
-T {series: L 24u} 3340 704 0 0 0.25 0.25 {}
+T {triode, cascode drop above VCM} 3340 584 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3240 720 0 0 {name=MQ5 model=sg13_lv_pmos w=0.15u l=3u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 750 0 0 {name=l321 lab=QC}
+C {devices/lab_pin.sym} 3220 720 0 0 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 3260 690 0 1 {name=l323 lab=QB}
+C {devices/lab_pin.sym} 3260 720 0 1 {name=l324 lab=VDD}
+T {w=0.15u l=3u ng=1} 3340 690 0 0 0.25 0.25 {layer=13}
+T {series: L 13u} 3340 704 0 0 0.25 0.25 {}
+C {symbols/nmos_hv.sym} 3240 840 0 0 {name=MQ6 model=sg13_hv_nmos w=40u l=2.5u ng=4 as=1.02e-11 ad=6.8e-12 ps=6.204e-05 pd=4.136e-05}
+C {devices/lab_pin.sym} 3260 810 0 1 {name=l325 lab=QC}
+C {devices/lab_pin.sym} 3220 840 0 0 {name=l326 lab=QC}
+C {devices/lab_pin.sym} 3260 870 0 0 {name=l327 lab=QD}
+C {devices/lab_pin.sym} 3260 840 0 1 {name=l328 lab=VSS}
+T {w=40u l=2.5u ng=4} 3340 810 0 0 0.25 0.25 {layer=13}
+T {matches MC2} 3340 824 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 960 0 0 {name=MQ7 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 930 0 1 {name=l329 lab=QD}
+C {devices/lab_pin.sym} 3220 960 0 0 {name=l330 lab=VDD}
+C {devices/lab_pin.sym} 3260 990 0 0 {name=l331 lab=Q8}
+C {devices/lab_pin.sym} 3260 960 0 1 {name=l332 lab=VSS}
+T {w=0.15u l=10u ng=1} 3340 930 0 0 0.25 0.25 {layer=13}
+T {triode, tail drop about 0.16 V at slow} 3340 944 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 1080 0 0 {name=MQ8 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 1050 0 1 {name=l333 lab=Q8}
+C {devices/lab_pin.sym} 3220 1080 0 0 {name=l334 lab=VDD}
+C {devices/lab_pin.sym} 3260 1110 0 0 {name=l335 lab=Q9}
+C {devices/lab_pin.sym} 3260 1080 0 1 {name=l336 lab=VSS}
+T {w=0.15u l=10u ng=1} 3340 1050 0 0 0.25 0.25 {layer=13}
+T {series} 3340 1064 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 1200 0 0 {name=MQ9 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 1170 0 1 {name=l337 lab=Q9}
+C {devices/lab_pin.sym} 3220 1200 0 0 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 3260 1230 0 0 {name=l339 lab=Q10}
+C {devices/lab_pin.sym} 3260 1200 0 1 {name=l340 lab=VSS}
+T {w=0.15u l=10u ng=1} 3340 1170 0 0 0.25 0.25 {layer=13}
+T {series} 3340 1184 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 1320 0 0 {name=MQ10 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 1290 0 1 {name=l341 lab=Q10}
+C {devices/lab_pin.sym} 3220 1320 0 0 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 3260 1350 0 0 {name=l343 lab=Q11}
+C {devices/lab_pin.sym} 3260 1320 0 1 {name=l344 lab=VSS}
+T {w=0.15u l=10u ng=1} 3340 1290 0 0 0.25 0.25 {layer=13}
+T {series} 3340 1304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 1440 0 0 {name=MQ11 model=sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 1410 0 1 {name=l345 lab=Q11}
+C {devices/lab_pin.sym} 3220 1440 0 0 {name=l346 lab=VDD}
+C {devices/lab_pin.sym} 3260 1470 0 0 {name=l347 lab=Q12}
+C {devices/lab_pin.sym} 3260 1440 0 1 {name=l348 lab=VSS}
+T {w=0.15u l=10u ng=1} 3340 1410 0 0 0.25 0.25 {layer=13}
+T {series} 3340 1424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3240 1560 0 0 {name=MQ12 model=sg13_lv_nmos w=0.15u l=5u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 3260 1530 0 1 {name=l349 lab=Q12}
+C {devices/lab_pin.sym} 3220 1560 0 0 {name=l350 lab=VDD}
+C {devices/lab_pin.sym} 3260 1590 0 0 {name=l351 lab=VSS}
+C {devices/lab_pin.sym} 3260 1560 0 1 {name=l352 lab=VSS}
+T {w=0.15u l=5u ng=1} 3340 1530 0 0 0.25 0.25 {layer=13}
+T {series: L 55u} 3340 1544 0 0 0.25 0.25 {}
 T {BOOSTER TAIL GATES} 4020 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos.sym} 4100 200 0 0 {name=MB1 model=sg13_lv_pmos w=0.2u l=2u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 4120 230 0 0 {name=l113 lab=VBNBC}
