@@ -8,6 +8,7 @@ all: netlists rtl bench
 
 include mk/xschem.mk
 include mk/rtl.mk
+include mk/layout.mk
 
 netlists: xschem-netlists
 

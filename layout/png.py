@@ -1,0 +1,26 @@
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = 900
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(sys.argv[3])
+view.max_hier()
+view.zoom_fit()
+
+# Metal5, MIM, TopMetal1 and TopMetal2 only, so that plates and wiring stay readable.
+shown = {(67, 0), (36, 0), (126, 0), (134, 0)}
+layers = view.begin_layers()
+while not layers.at_end():
+    node = layers.current()
+    node.visible = (node.source_layer, node.source_datatype) in shown
+    layers.next()
+
+box = view.active_cellview().cell.bbox().to_dtype(view.active_cellview().layout().dbu)
+height = int(width * box.height() / box.width())
+view.set_config("background-color", "#ffffff")
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
