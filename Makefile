@@ -26,7 +26,7 @@ review: netlists rtl
 	signoff sim $(CONFIG) kick --corner tt
 
 # SIGN-OFF
-test: netlists rtl unit
+test: netlists rtl layout unit
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
 	done
