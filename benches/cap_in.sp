@@ -1,6 +1,6 @@
 * cap_in arrays: Cin, Cf and Cc of the extracted block at 1 kHz, and the gain ratio they set
 
-xheld inp inn inp_s inn_s outp outn gpp gpn cap_in
+xheld inp inn inp_s inn_s outp outn gpp gpn m cap_in
 
 * Every port is held by its own source, so a source's current is the coupling
 * from the one driven port to that port alone.
@@ -12,11 +12,12 @@ voutp outp 0 dc 0 ac 0
 voutn outn 0 dc 0 ac 0
 vgpp gpp 0 dc 0 ac 0
 vgpn gpn 0 dc 0 ac 0
+vm m 0 dc 0 ac 0
 
 * The second copy leaves the PMOS gate plates floating, as in the channel,
 * where Cc ties them to the summing node. Its summing nodes are held, as by an
 * ideal amplifier, so the currents give the closed-loop ratio Cin/Cf.
-xloop in2p in2n sum2p sum2n out2p out2n gp2p gp2n cap_in
+xloop in2p in2n sum2p sum2n out2p out2n gp2p gp2n m2 cap_in
 vin2p in2p 0 dc 0 ac 0
 vin2n in2n 0 dc 0 ac 0
 vsum2p sum2p 0 dc 0 ac 0
@@ -25,6 +26,7 @@ vout2p out2p 0 dc 0 ac 0
 vout2n out2n 0 dc 0 ac 0
 rgp2p gp2p 0 1e15
 rgp2n gp2n 0 1e15
+vm2 m2 0 dc 0 ac 0
 
 .control
 let w = 2*pi*1e3

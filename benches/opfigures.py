@@ -5,7 +5,9 @@ import re
 import sys
 
 MARKER = "released operating point:"
-FALLBACKS = ("Transient op started", "stepping failed", "singular matrix", "Timestep too small")
+# A gmin stepping that completes ends in a plain Newton solve with no added
+# conductance, so only the fallbacks that leave no DC solution are refused.
+FALLBACKS = ("Transient op started", "source stepping failed", "singular matrix", "Timestep too small")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 OP_LIMIT_MV = 10.0
 YIELD_ZIN_GOHM = 1.5

@@ -91,7 +91,10 @@ let t_current = -i_ota/(i_ota + 1)
 let t_voltage = {$differential_voltage}.t_voltage
 let t = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
 let t_db = db(t)
-let margin = 180 + cph(t)*180/pi
+* The phase is wrapped into (-360, 0] deg. The common-mode loop gain turns through
+* +250 deg below 100 Hz, where the input common-mode loop shares its path.
+let phase = cph(t)*180/pi
+let margin = 180 + phase - 360*ceil(phase/360)
 meas ac m_ugf_ota when t_db=0 fall=last
 meas ac m_pm_ota find margin when t_db=0 fall=last
 set differential = $curplot
@@ -116,7 +119,8 @@ let t_current = -i_ota/(i_ota + 1)
 let t_voltage = {$common_voltage}.t_voltage
 let t = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
 let t_db = db(t)
-let margin = 180 + cph(t)*180/pi
+let phase = cph(t)*180/pi
+let margin = 180 + phase - 360*ceil(phase/360)
 meas ac m_ugf_cmfb when t_db=0 fall=last
 meas ac m_pm_cmfb find margin when t_db=0 fall=last
 

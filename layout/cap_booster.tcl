@@ -5,17 +5,21 @@ mim::start cap_booster
 # COLUMNS
 # Cb fills the outer blocks and Cn the middle one, so both share one centroid.
 # A dummy column keeps the pin plates away from the converter's SA and SB.
-# CB and CN leave 4 and 1 slots of their 204 and 68 as dummies, placed so that
-# the Cb centroid stays on the centre.
+# CB and CN leave 4 and 8 slots of their 204 and 85 as dummies, placed so that
+# both centroids stay on the centre.
 set columns {}
-foreach kind [split BBBBBBdNNNNdBBBBBB ""] {
+foreach kind [split BBBBBBdNNNNNdBBBBBB ""] {
     lappend columns [dict get {B {{17 CB}} N {{17 CN}} d {{17 dummy}}} $kind]
 }
 lset columns 0 {{1 dummy} {16 CB}}
 lset columns 1 {{16 CB} {1 dummy}}
-lset columns 16 {{1 dummy} {16 CB}}
-lset columns 17 {{16 CB} {1 dummy}}
-lset columns 8 {{16 CN} {1 dummy}}
+lset columns 17 {{1 dummy} {16 CB}}
+lset columns 18 {{16 CB} {1 dummy}}
+lset columns 7 {{16 CN} {1 dummy}}
+foreach column {8 9 10} {
+    lset columns $column {{1 dummy} {15 CN} {1 dummy}}
+}
+lset columns 11 {{1 dummy} {16 CN}}
 
 # ARRAYS
 # The N array is the P array mirrored, with its pins at the far side.
@@ -24,7 +28,7 @@ mim::draw 0 0 $columns {
     CN {SAP SBP s s}
 } {n {{INP m5} {XP m6}} s {{SBP m5} {SAP m6}}} {n w s w}
 
-mim::draw 205 0 [lreverse $columns] {
+mim::draw 215 0 [lreverse $columns] {
     CB {XN INN n n}
     CN {SAN SBN s s}
 } {n {{INN m5} {XN m6}} s {{SBN m5} {SAN m6}}} {n e s e}

@@ -54,6 +54,12 @@ class ReleasedLog(unittest.TestCase):
                 self.assertEqual(out, "")
                 self.assertIn("did not converge", err)
 
+    def test_completed_gmin_stepping_after_release_passes(self):
+        log = RESET + RELEASE + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+        status, out, _ = run(log, FIGURES)
+        self.assertEqual(status, 0)
+        self.assertEqual(printed(out)["gain_db"], 39.577)
+
     def test_missing_release_fails(self):
         status, out, err = run(RESET, FIGURES)
         self.assertEqual((status, out), (1, ""))
