@@ -21,9 +21,13 @@ vim_p probe_p inp 0
 vim_n probe_n inn 0
 
 .control
+* The reset and the released operating points both run on a listing in which each
+* cap_cmim unit's series resistor is dropped (flatten_caps.sh).
+listing runnable > flat.sp
+shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
+source flat.sp
 op
 wrnodev reset_op.txt
-listing runnable > released.sp
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
 op

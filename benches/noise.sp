@@ -20,9 +20,13 @@ re_n vcm_b inn 1meg noisy=0
 ce_n vcm_b inn 10n
 
 .control
+* The reset and the released operating points both run on a listing in which each
+* cap_cmim unit's series resistor is dropped (flatten_caps.sh).
+listing runnable > flat.sp
+shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
+source flat.sp
 op
 wrnodev reset_op.txt
-listing runnable > released.sp
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
 op

@@ -10,7 +10,8 @@ fail() {
 }
 
 [ -s reset_op.txt ] || fail "no reset_op.txt"
-[ -s released.sp ] || fail "no released.sp"
+[ -s flat.sp ] || fail "no flat.sp"
+cp flat.sp released.sp
 
 supply=$(awk '$1 == "vdd" && $2 == "vdd" { print $4; exit }' released.sp)
 [ -n "$supply" ] || fail "no vdd source in released.sp"
@@ -22,7 +23,8 @@ grep '^\.ic ' reset_op.txt \
     | sed 's/^\.ic /.nodeset /' > reset_op.inc
 
 # RELEASE
-sh "$(dirname "$0")/flatten_caps.sh" released.sp
+# flat.sp is the deck as flatten_caps.sh left it, with RST_N low.
+grep -q '^\.temp ' released.sp || fail "no .temp line in flat.sp"
 sed -i \
     -e "s/^vrst rst_d 0 .*/vrst rst_d 0 $supply/" \
     -e '/^\.end$/i .include reset_op.inc' \

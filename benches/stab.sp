@@ -59,9 +59,13 @@ vrst rst_d 0 0
 rrst rst_d rst_n 1k
 
 .control
+* The reset and the released operating points both run on a listing in which each
+* cap_cmim unit's series resistor is dropped (flatten_caps.sh).
+listing runnable > flat.sp
+shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
+source flat.sp
 op
 wrnodev reset_op.txt
-listing runnable > released.sp
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
 op

@@ -11,10 +11,11 @@ layout-png: $(LAYOUT_CELLS:%=doc/%.png)
 
 # LAYOUTS
 # Magic writes the cell, its unit capacitor and the GDS into build/layout. It
-# exits 0 after a script error, so success is judged by a fresh GDS.
+# exits 0 after a script error, so success is judged by a fresh GDS. The old cell
+# goes first, because the script's load would otherwise draw over it.
 build/layout/%.gds: layout/%.tcl layout/mim_array.tcl
 	@mkdir -p $(@D)
-	@rm -f $@
+	@rm -f $@ $(@D)/$*.mag
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	@grep '^$*:' $(@D)/$*.log

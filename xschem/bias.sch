@@ -338,20 +338,20 @@ C {devices/lab_pin.sym} 4120 350 0 0 {name=l119 lab=VBNB}
 C {devices/lab_pin.sym} 4120 320 0 1 {name=l120 lab=VSS}
 T {w=0.5u l=2u ng=1} 4200 290 0 0 0.25 0.25 {layer=13}
 T {cascode replica} 4200 304 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 4100 440 0 0 {name=MB3 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 4120 410 0 1 {name=l121 lab=VBNB}
-C {devices/lab_pin.sym} 4080 440 0 0 {name=l122 lab=VBNB}
-C {devices/lab_pin.sym} 4120 470 0 0 {name=l123 lab=B1}
-C {devices/lab_pin.sym} 4120 440 0 1 {name=l124 lab=VSS}
-T {w=0.3u l=10u ng=1} 4200 410 0 0 0.25 0.25 {layer=13}
-T {tail replica, upper half} 4200 424 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 4100 560 0 0 {name=MB4 model=sg13_lv_nmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 4120 530 0 1 {name=l125 lab=B1}
-C {devices/lab_pin.sym} 4080 560 0 0 {name=l126 lab=VBNB}
-C {devices/lab_pin.sym} 4120 590 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 4120 560 0 1 {name=l128 lab=VSS}
-T {w=0.3u l=10u ng=1} 4200 530 0 0 0.25 0.25 {layer=13}
-T {tail replica, lower half} 4200 544 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 4100 440 0 0 {name=MB3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 4120 410 0 1 {name=l353 lab=VBNB}
+C {devices/lab_pin.sym} 4080 440 0 0 {name=l354 lab=VBNB}
+C {devices/lab_pin.sym} 4120 470 0 0 {name=l355 lab=B1C}
+C {devices/lab_pin.sym} 4120 440 0 1 {name=l356 lab=VSS}
+T {w=0.6u l=10u ng=1} 4200 410 0 0 0.25 0.25 {layer=13}
+T {tail replica, four in series like the booster tails} 4200 424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 4100 560 0 0 {name=MB4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 4120 530 0 1 {name=l365 lab=B1}
+C {devices/lab_pin.sym} 4080 560 0 0 {name=l366 lab=VBNB}
+C {devices/lab_pin.sym} 4120 590 0 0 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 4120 560 0 1 {name=l368 lab=VSS}
+T {w=0.6u l=10u ng=1} 4200 530 0 0 0.25 0.25 {layer=13}
+T {tail replica, bottom device} 4200 544 0 0 0.25 0.25 {}
 T {BOOSTER LOAD GATES} 4440 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 4520 200 0 0 {name=MB5 model=sg13_lv_nmos w=0.2u l=4u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 4540 170 0 1 {name=l129 lab=VBPBC}
@@ -368,17 +368,45 @@ C {devices/lab_pin.sym} 4540 320 0 1 {name=l136 lab=VDD}
 T {w=2u l=2u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
 T {cascode replica, wide so MB5 keeps 0.12 V at
 slow} 4620 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 4540 470 0 0 {name=l137 lab=VBPB}
-C {devices/lab_pin.sym} 4500 440 0 0 {name=l138 lab=VBPB}
-C {devices/lab_pin.sym} 4540 410 0 1 {name=l139 lab=B2}
-C {devices/lab_pin.sym} 4540 440 0 1 {name=l140 lab=VDD}
-T {w=0.3u l=10u ng=1} 4620 410 0 0 0.25 0.25 {layer=13}
-T {load replica, lower half} 4620 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 560 0 0 {name=MB8 model=sg13_lv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 4540 590 0 0 {name=l141 lab=B2}
-C {devices/lab_pin.sym} 4500 560 0 0 {name=l142 lab=VBPB}
-C {devices/lab_pin.sym} 4540 530 0 1 {name=l143 lab=VDD}
-C {devices/lab_pin.sym} 4540 560 0 1 {name=l144 lab=VDD}
-T {w=0.3u l=10u ng=1} 4620 530 0 0 0.25 0.25 {layer=13}
-T {load replica, upper half} 4620 544 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=B2C}
+C {devices/lab_pin.sym} 4500 440 0 0 {name=l370 lab=VBPB}
+C {devices/lab_pin.sym} 4540 470 0 0 {name=l371 lab=VBPB}
+C {devices/lab_pin.sym} 4540 440 0 1 {name=l372 lab=VDD}
+T {w=0.5u l=10u ng=1} 4620 410 0 0 0.25 0.25 {layer=13}
+T {load replica, four in series like the booster X load} 4620 424 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4520 560 0 0 {name=MB8 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {devices/lab_pin.sym} 4540 530 0 0 {name=l381 lab=VDD}
+C {devices/lab_pin.sym} 4500 560 0 0 {name=l382 lab=VBPB}
+C {devices/lab_pin.sym} 4540 590 0 0 {name=l383 lab=B2}
+C {devices/lab_pin.sym} 4540 560 0 1 {name=l384 lab=VDD}
+T {w=0.5u l=10u ng=1} 4620 530 0 0 0.25 0.25 {layer=13}
+T {load replica, top device} 4620 544 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 5020 200 0 0 {name=MB9 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 5040 170 0 1 {name=l357 lab=B1B}
+C {devices/lab_pin.sym} 5000 200 0 0 {name=l358 lab=VBNB}
+C {devices/lab_pin.sym} 5040 230 0 0 {name=l359 lab=B1}
+C {devices/lab_pin.sym} 5040 200 0 1 {name=l360 lab=VSS}
+T {w=0.6u l=10u ng=1} 5120 170 0 0 0.25 0.25 {layer=13}
+T {series} 5120 184 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 5020 320 0 0 {name=MB10 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 5040 290 0 1 {name=l361 lab=B1C}
+C {devices/lab_pin.sym} 5000 320 0 0 {name=l362 lab=VBNB}
+C {devices/lab_pin.sym} 5040 350 0 0 {name=l363 lab=B1B}
+C {devices/lab_pin.sym} 5040 320 0 1 {name=l364 lab=VSS}
+T {w=0.6u l=10u ng=1} 5120 290 0 0 0.25 0.25 {layer=13}
+T {series} 5120 304 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 5520 440 0 0 {name=MB11 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {devices/lab_pin.sym} 5540 410 0 0 {name=l373 lab=B2}
+C {devices/lab_pin.sym} 5500 440 0 0 {name=l374 lab=VBPB}
+C {devices/lab_pin.sym} 5540 470 0 0 {name=l375 lab=B2B}
+C {devices/lab_pin.sym} 5540 440 0 1 {name=l376 lab=VDD}
+T {w=0.5u l=10u ng=1} 5620 410 0 0 0.25 0.25 {layer=13}
+T {series} 5620 424 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 5520 560 0 0 {name=MB12 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {devices/lab_pin.sym} 5540 530 0 0 {name=l377 lab=B2B}
+C {devices/lab_pin.sym} 5500 560 0 0 {name=l378 lab=VBPB}
+C {devices/lab_pin.sym} 5540 590 0 0 {name=l379 lab=B2C}
+C {devices/lab_pin.sym} 5540 560 0 1 {name=l380 lab=VDD}
+T {w=0.5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
+T {series} 5620 544 0 0 0.25 0.25 {}

@@ -22,19 +22,19 @@ C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=VSS}
 T {X LOAD
 The load is about 90% of the tail, so the servo always sources the rest and X keeps its sign of
 control. Its cascode source sits near VBPB, so X must stay below about 0.7 V.} 140 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 240 190 0 0 {name=l181 lab=VDD}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l182 lab=VBPB}
 C {devices/lab_pin.sym} 240 250 0 0 {name=l183 lab=XL1}
 C {devices/lab_pin.sym} 240 220 0 1 {name=l184 lab=VDD}
-T {w=0.47u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
+T {w=0.42u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
 T {strong inversion, 22 nA, four in series for flicker area} 320 204 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l185 lab=XL1C}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l186 lab=VBPB}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l187 lab=XL2}
 C {devices/lab_pin.sym} 240 340 0 1 {name=l188 lab=VDD}
-T {w=0.47u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
+T {w=0.42u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
 T {series: L 40u, W/L of the load replica} 320 324 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 220 460 0 0 {name=MXLC model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
 C {devices/lab_pin.sym} 240 490 0 0 {name=l9 lab=X}
@@ -151,10 +151,10 @@ T {w=0.15u l=10u ng=1} 3480 310 0 0 0.25 0.25 {layer=13}
 T {servo pseudo-resistor pair, about 1.7e12 Ohm at
 tt} 3480 324 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 3380 460 0 0 {name=MR2 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3400 490 0 0 {name=l69 lab=R1}
-C {devices/lab_pin.sym} 3360 460 0 0 {name=l70 lab=G}
-C {devices/lab_pin.sym} 3400 430 0 1 {name=l71 lab=G}
-C {devices/lab_pin.sym} 3400 460 0 1 {name=l72 lab=R1}
+C {devices/lab_pin.sym} 3400 430 0 0 {name=l902 lab=S1}
+C {devices/lab_pin.sym} 3360 460 0 0 {name=l903 lab=S1}
+C {devices/lab_pin.sym} 3400 490 0 0 {name=l904 lab=R1}
+C {devices/lab_pin.sym} 3400 460 0 1 {name=l905 lab=R1}
 T {w=0.15u l=10u ng=1} 3480 430 0 0 0.25 0.25 {layer=13}
 T {mirror of MR1} 3480 444 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3380 580 0 0 {name=CS[199:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
@@ -177,19 +177,19 @@ C {devices/lab_pin.sym} 5940 290 0 1 {name=l179 lab=G}
 C {devices/lab_pin.sym} 5940 320 0 1 {name=l180 lab=VDD}
 T {w=0.3u l=0.45u ng=1} 6020 290 0 0 0.25 0.25 {layer=13}
 T {completes the gate near 0.75 V} 6020 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 6440 170 0 0 {name=l189 lab=XL1}
 C {devices/lab_pin.sym} 6400 200 0 0 {name=l190 lab=VBPB}
 C {devices/lab_pin.sym} 6440 230 0 0 {name=l191 lab=XL1B}
 C {devices/lab_pin.sym} 6440 200 0 1 {name=l192 lab=VDD}
-T {w=0.47u l=10u ng=1} 6520 170 0 0 0.25 0.25 {layer=13}
+T {w=0.42u l=10u ng=1} 6520 170 0 0 0.25 0.25 {layer=13}
 T {series} 6520 184 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 6420 320 0 0 {name=MXL4 model=sg13_lv_pmos w=0.47u l=10u ng=1 as=1.598e-13 ad=1.598e-13 ps=1.62e-06 pd=1.62e-06}
+C {symbols/pmos.sym} 6420 320 0 0 {name=MXL4 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 6440 290 0 0 {name=l193 lab=XL1B}
 C {devices/lab_pin.sym} 6400 320 0 0 {name=l194 lab=VBPB}
 C {devices/lab_pin.sym} 6440 350 0 0 {name=l195 lab=XL1C}
 C {devices/lab_pin.sym} 6440 320 0 1 {name=l196 lab=VDD}
-T {w=0.47u l=10u ng=1} 6520 290 0 0 0.25 0.25 {layer=13}
+T {w=0.42u l=10u ng=1} 6520 290 0 0 0.25 0.25 {layer=13}
 T {series} 6520 304 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 6920 440 0 0 {name=MTA3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 6940 410 0 1 {name=l205 lab=TA1B}
@@ -219,8 +219,22 @@ C {devices/lab_pin.sym} 7440 830 0 0 {name=l227 lab=TB1B}
 C {devices/lab_pin.sym} 7440 800 0 1 {name=l228 lab=VSS}
 T {w=0.6u l=10u ng=1} 7520 770 0 0 0.25 0.25 {layer=13}
 T {series} 7520 784 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3380 760 0 0 {name=CZ model=cap_cmim w=4.4e-06 l=4.4e-06 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3380 760 0 0 {name=CZ model=cap_cmim w=3.1e-06 l=3.1e-06 m=1}
 C {devices/lab_pin.sym} 3380 730 0 0 {name=l900 lab=G}
 C {devices/lab_pin.sym} 3380 790 0 0 {name=l901 lab=X}
-T {1 x 4.4u x 4.4u} 3480 730 0 0 0.25 0.25 {layer=13}
-T {about 30 fF: the servo's flat damping g is G0 Cz/(Cs + Cz)} 3480 744 0 0 0.25 0.25 {}
+T {1 x 3.1u x 3.1u} 3480 730 0 0 0.25 0.25 {layer=13}
+T {about 15 fF: the servo's flat damping g is G0 Cz/(Cs + Cz)} 3480 744 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 7920 200 0 0 {name=MR3 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 7940 170 0 0 {name=l906 lab=S1}
+C {devices/lab_pin.sym} 7900 200 0 0 {name=l907 lab=S1}
+C {devices/lab_pin.sym} 7940 230 0 0 {name=l908 lab=R2}
+C {devices/lab_pin.sym} 7940 200 0 1 {name=l909 lab=R2}
+T {w=0.15u l=10u ng=1} 8020 170 0 0 0.25 0.25 {layer=13}
+T {second pair doubles tau} 8020 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 7920 320 0 0 {name=MR4 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+C {devices/lab_pin.sym} 7940 290 0 0 {name=l910 lab=G}
+C {devices/lab_pin.sym} 7900 320 0 0 {name=l911 lab=G}
+C {devices/lab_pin.sym} 7940 350 0 0 {name=l912 lab=R2}
+C {devices/lab_pin.sym} 7940 320 0 1 {name=l913 lab=R2}
+T {w=0.15u l=10u ng=1} 8020 290 0 0 0.25 0.25 {layer=13}
+T {mirror of MR3} 8020 304 0 0 0.25 0.25 {}
