@@ -12,8 +12,11 @@ view.load_layer_props(sys.argv[3])
 view.max_hier()
 view.zoom_fit()
 
-# Metal5, MIM, TopMetal1 and TopMetal2 only, so that plates and wiring stay readable.
+# Metal5, MIM, TopMetal1 and TopMetal2 only, so that plates and wiring stay
+# readable, unless the layers are given as a list of layer/datatype.
 shown = {(67, 0), (36, 0), (126, 0), (134, 0)}
+if len(sys.argv) > 4:
+    shown = {tuple(int(n) for n in pair.split("/")) for pair in sys.argv[4].split(",")}
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()

@@ -2,6 +2,8 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/cap_*.tcl))
+LAYOUT_CELLS += cmfb
+LAYOUT_CELLS += ota
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
@@ -19,6 +21,30 @@ build/layout/%.gds: layout/%.tcl layout/mim_array.tcl
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	@grep '^$*:' $(@D)/$*.log
+
+# TRANSISTOR CELLS
+# Rows of generated devices, one rule a cell. An old .mag would be read back and
+# drawn over, so it is removed first.
+define magic_cell
+@mkdir -p $(@D)
+@rm -f $@ $(@D)/$(1).mag
+cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$(1).log 2>&1
+@test -s $@ || { cat $(@D)/$(1).log; exit 1; }
+@grep '^$(1):' $(@D)/$(1).log
+endef
+
+# Actives, poly, Metal1 to Metal5, MIM and TopMetal1.
+DEVICE_LAYERS := 1/0,5/0,8/0,10/0,30/0,50/0,67/0,36/0,126/0
+
+build/layout/cmfb.gds: layout/cmfb.tcl layout/mos_row.tcl layout/mim_array.tcl
+	$(call magic_cell,cmfb)
+doc/cmfb.png: build/layout/cmfb.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
+
+build/layout/ota.gds: layout/ota.tcl layout/mos_row.tcl layout/mim_array.tcl
+	$(call magic_cell,ota)
+doc/ota.png: build/layout/ota.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
 
 # PLOTS
 doc/%.png: build/layout/%.gds layout/png.py

@@ -1,0 +1,176 @@
+# Rows of kit transistors with straight Metal2 stubs to Metal3 tracks, sourced
+# by the ota and cmfb scripts after mim_array.tcl (for mim::rect and mim::pin).
+#
+# A row is one generated device with a guard ring. Its strips and gates are
+# given nets one by one, so several transistors share one diffusion. Gates and
+# strips leave on opposite sides: gates up when up is 1, else down. Every stub
+# ends on the Metal3 track of its net.
+
+namespace eval mos {
+    variable stub 0.3       ;# Metal2 stub width
+    variable track 0.4      ;# Metal3 track width
+    variable pitch 0.8      ;# track pitch
+    variable spine 0.6      ;# Metal4 spine width
+    variable reach          ;# stub ends per net and track
+    array set reach {}
+    variable span           ;# heights reached per spine
+    array set span {}
+    variable cells {}       ;# generated devices, written with the cell
+    variable stubs {}       ;# net, x and span of every stub so far
+}
+
+# Refuses a stub that would touch or crowd another one.
+proc mos::claim {net x y1 y2} {
+    variable stubs
+    variable stub
+    set lo [expr {min($y1, $y2) - 0.3}]
+    set hi [expr {max($y1, $y2) + 0.3}]
+    foreach other $stubs {
+        lassign $other net2 x2 lo2 hi2
+        if {$hi < $lo2 || $hi2 < $lo} continue
+        set gap [expr {abs($x - $x2)}]
+        if {$gap < 1e-3 && $net eq $net2} continue
+        if {$gap < $stub + 0.21} {error "stub of $net at $x meets $net2 at $x2"}
+    }
+    lappend stubs [list $net $x $lo $hi]
+}
+
+proc mos::kind {type} {
+    return [dict get {
+        sg13_lv_nmos {ndiffc psubdiffcont}
+        sg13_lv_pmos {pdiffc nsubdiffcont}
+        sg13_hv_nmos {hvndiffc hvpsubdiffcont}
+        sg13_hv_pmos {hvpdiffc hvnsubdiffcont}
+    } $type]
+}
+
+# DEVICE
+# Generates the device and returns its outline, strip and gate centres and the
+# ring's centre lines, all relative to the device centre.
+proc mos::device {type w l nf up} {
+    variable cells
+    lassign [kind $type] diffc tap
+    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+        guard 1 topc $up botc [expr {1 - $up}] doports 0 set_y_to_guard 0.42]
+    lappend cells $cell
+    set here [cellname list self]
+    load $cell
+    select top cell
+    set outline [box values]
+    select area $diffc
+    lassign [select bbox] x1 y1 x2 y2
+    select top cell
+    select area $tap
+    lassign [select bbox] r1 s1 r2 s2
+    select top cell
+    select area polycont
+    lassign [select bbox] - p1 - p2
+    load $here
+    set step [expr {($x2 - $x1 - 0.16) / $nf}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$x1 + 0.08 + $i * $step}]}
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {lappend gates [expr {$x1 + 0.08 + ($i + 0.5) * $step}]}
+    return [dict create cell $cell outline $outline strips $strips gates $gates \
+        middle [expr {($y1 + $y2) / 2}] pad [expr {($p1 + $p2) / 2}] \
+        ring [list [expr {$r1 + 0.08}] [expr {$s1 + 0.08}] [expr {$r2 - 0.08}] [expr {$s2 - 0.08}]]]
+}
+
+proc mos::via2 {x y} {
+    variable stub
+    variable track
+    mim::rect via2 [expr {$x - $stub / 2}] [expr {$y - $track / 2}] [expr {$x + $stub / 2}] [expr {$y + $track / 2}]
+}
+
+# ROW
+# Places the device centred at x y and draws a stub from every strip and gate
+# to the track of its net, given as net and height in two lists.
+proc mos::row {device x y strips gates strip_tracks gate_tracks} {
+    variable stub
+    variable reach
+    box values [mim::um $x] [mim::um $y] [mim::um $x] [mim::um $y]
+    getcell [dict get $device cell] child 0 0
+    set middle [expr {$y + [dict get $device middle]}]
+    set pad [expr {$y + [dict get $device pad]}]
+    foreach net $strips at [dict get $device strips] {
+        if {$net eq ""} continue
+        set end [dict get $strip_tracks $net]
+        claim $net [expr {$x + $at}] $middle $end
+        mim::rect m2 [expr {$x + $at - $stub / 2}] $middle [expr {$x + $at + $stub / 2}] $end
+        via2 [expr {$x + $at}] $end
+        lappend reach($net,$end) [expr {$x + $at}]
+    }
+    foreach net $gates at [dict get $device gates] {
+        set end [dict get $gate_tracks $net]
+        claim $net [expr {$x + $at}] $pad $end
+        mim::rect m2 [expr {$x + $at - $stub / 2}] $pad [expr {$x + $at + $stub / 2}] $end
+        via2 [expr {$x + $at}] $end
+        lappend reach($net,$end) [expr {$x + $at}]
+    }
+}
+
+# TRACKS AND SPINES
+# Each track runs from its spine, if its net has one, to its last stub.
+# spines: net and x of each Metal4 spine.
+proc mos::wire {spines} {
+    variable reach
+    variable span
+    variable track
+    variable spine
+    foreach key [array names reach] {
+        lassign [split $key ,] net y
+        set xs $reach($key)
+        if {[dict exists $spines $net]} {
+            set x [dict get $spines $net]
+            lappend xs $x
+            mim::rect via3 [expr {$x - $spine / 2}] [expr {$y - $track / 2}] [expr {$x + $spine / 2}] [expr {$y + $track / 2}]
+            lappend span($net) $y
+        }
+        set xs [lsort -real $xs]
+        mim::rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $track / 2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $track / 2}]
+    }
+    dict for {net x} $spines {
+        set ys [lsort -real $span($net)]
+        mim::rect m4 [expr {$x - $spine / 2}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + $spine / 2}] [expr {[lindex $ys end] + 0.4}]
+    }
+}
+
+# PINS
+# On the top end of the spine, or else on the left end of the net's first track.
+proc mos::pin {net spines} {
+    variable reach
+    variable span
+    variable track
+    variable spine
+    if {[dict exists $spines $net]} {
+        set x [dict get $spines $net]
+        set y [lindex [lsort -real $span($net)] end]
+        mim::pin $net m4 [expr {$x - $spine / 2}] [expr {$y - 0.4}] [expr {$x + $spine / 2}] [expr {$y + 0.4}]
+        return
+    }
+    set key [lindex [lsort [array names reach $net,*]] 0]
+    set y [lindex [split $key ,] 1]
+    set x [expr {[lindex [lsort -real $reach($key)] 0] - 0.3}]
+    mim::pin $net m3 $x [expr {$y - $track / 2}] [expr {$x + $track}] [expr {$y + $track / 2}]
+}
+
+# RING TIE
+# A Metal1 strap from the ring's left side at the ring's height to a via stack
+# on the spine at x.
+proc mos::tie {net device x0 y0 x} {
+    variable span
+    lassign [dict get $device ring] r1 - - -
+    set y [expr {$y0 + [dict get $device middle]}]
+    mim::rect m1 [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$x0 + $r1 + 0.1}] [expr {$y + 0.3}]
+    foreach layer {m2 m3} {mim::rect $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]}
+    foreach layer {via1 via2 via3} {mim::rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+    lappend span($net) $y
+}
+
+# A Metal1 strap between the facing ring sides of two devices in one row.
+proc mos::bridge {left x1 right x2 y0} {
+    lassign [dict get $left ring] - - r2 -
+    lassign [dict get $right ring] r1 - - -
+    set y [expr {$y0 + [dict get $left middle]}]
+    mim::rect m1 [expr {$x1 + $r2 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + $r1 + 0.1}] [expr {$y + 0.3}]
+}
