@@ -38,18 +38,18 @@ let op_dev = max(op_dev, abs(v(xdut.a) - v(xdut.m)))
 let op_dev_mv = op_dev*1e3
 let vod_mv = (v(outp) - v(outn))*1e3
 
-* STACK MARGINS
-* Vds - Vdsat of every OTA stack device in mV, printed for the design review.
-let margin_mp1_mv = (abs(@n.xdut.xota.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xota.xmp1.nsg13_hv_pmos[vdss]))*1e3
-let margin_mp2_mv = (abs(@n.xdut.xota.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xota.xmp2.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpc1_mv = (abs(@n.xdut.xota.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmpc1.nsg13_lv_pmos[vdss]))*1e3
-let margin_mpc2_mv = (abs(@n.xdut.xota.xmpc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmpc2.nsg13_lv_pmos[vdss]))*1e3
-let margin_mnc1_mv = (abs(@n.xdut.xota.xmnc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnc1.nsg13_lv_nmos[vdss]))*1e3
-let margin_mnc2_mv = (abs(@n.xdut.xota.xmnc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnc2.nsg13_lv_nmos[vdss]))*1e3
-let margin_mn1_mv = (abs(@n.xdut.xota.xmn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xota.xmn1.nsg13_hv_nmos[vdss]))*1e3
-let margin_mn2_mv = (abs(@n.xdut.xota.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xota.xmn2.nsg13_hv_nmos[vdss]))*1e3
-let margin_mnt1_mv = (abs(@n.xdut.xota.xmnt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnt1.nsg13_lv_nmos[vdss]))*1e3
-let margin_mnt2_mv = (abs(@n.xdut.xota.xmnt2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmnt2.nsg13_lv_nmos[vdss]))*1e3
+* STACK HEADROOM
+* Vds of every OTA stack device in mV, from node voltages, because the extracted OTA
+* renames and splits its devices. Weak inversion needs about 100 mV to saturate.
+let vds_mp1_mv = (v(vdd) - v(xdut.xota.dp1))*1e3
+let vds_mp2_mv = (v(vdd) - v(xdut.xota.dp2))*1e3
+let vds_mpc1_mv = (v(xdut.xota.dp1) - v(outn))*1e3
+let vds_mpc2_mv = (v(xdut.xota.dp2) - v(outp))*1e3
+let vds_mnc1_mv = (v(outn) - v(xdut.xota.dn1))*1e3
+let vds_mnc2_mv = (v(outp) - v(xdut.xota.dn2))*1e3
+let vds_mn1_mv = (v(xdut.xota.dn1) - v(xdut.tn))*1e3
+let vds_mn2_mv = (v(xdut.xota.dn2) - v(xdut.tn))*1e3
+let vds_mnt_mv = v(xdut.tn)*1e3
 set released = $curplot
 
 * DIFFERENTIAL
@@ -163,16 +163,15 @@ let cnet_diff_p_10hz = {$diff}.m_cnet_10hz
 let cnet_diff_p_1khz = {$diff}.m_cnet_1khz
 print cnet_diff_p_1hz cnet_diff_p_10hz cnet_diff_p_1khz >> figures.txt
 
-let margin_mp1_mv = {$released}.margin_mp1_mv
-let margin_mp2_mv = {$released}.margin_mp2_mv
-let margin_mpc1_mv = {$released}.margin_mpc1_mv
-let margin_mpc2_mv = {$released}.margin_mpc2_mv
-let margin_mnc1_mv = {$released}.margin_mnc1_mv
-let margin_mnc2_mv = {$released}.margin_mnc2_mv
-let margin_mn1_mv = {$released}.margin_mn1_mv
-let margin_mn2_mv = {$released}.margin_mn2_mv
-let margin_mnt1_mv = {$released}.margin_mnt1_mv
-let margin_mnt2_mv = {$released}.margin_mnt2_mv
-print margin_mp1_mv margin_mp2_mv margin_mpc1_mv margin_mpc2_mv margin_mnc1_mv margin_mnc2_mv margin_mn1_mv margin_mn2_mv margin_mnt1_mv margin_mnt2_mv >> figures.txt
+let vds_mp1_mv = {$released}.vds_mp1_mv
+let vds_mp2_mv = {$released}.vds_mp2_mv
+let vds_mpc1_mv = {$released}.vds_mpc1_mv
+let vds_mpc2_mv = {$released}.vds_mpc2_mv
+let vds_mnc1_mv = {$released}.vds_mnc1_mv
+let vds_mnc2_mv = {$released}.vds_mnc2_mv
+let vds_mn1_mv = {$released}.vds_mn1_mv
+let vds_mn2_mv = {$released}.vds_mn2_mv
+let vds_mnt_mv = {$released}.vds_mnt_mv
+print vds_mp1_mv vds_mp2_mv vds_mpc1_mv vds_mpc2_mv vds_mnc1_mv vds_mnc2_mv vds_mn1_mv vds_mn2_mv vds_mnt_mv >> figures.txt
 .endc
 .end
