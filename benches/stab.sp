@@ -14,17 +14,17 @@ cpad_tin tin 0 1p
 * left out because the pins are held at VCM by a source, which takes them out of both
 * loops. The wire loads of XP and XN go to ground for the same reason.
 .subckt stab_loop INP INN OUTP OUTN OTA_P OTA_N VCM TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
-xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
+xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VPR VDD VSS bias
 xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB TN VBPT IREF VCP VCN VDD VSS ota
 xcmfb OUTP OUTN VCM VCMFB IREF VDD VSS cmfb
 xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
 xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
-xrm_a A M SET SET_B VSS pseudo_res
-xrm_b A M SET SET_B VSS pseudo_res
-xrf_p INP_S OUTN SET SET_B VSS pseudo_res
-xrf_n INN_S OUTP SET SET_B VSS pseudo_res
-xrg_p GPP VBP SET SET_B VSS pseudo_res
-xrg_n GPN VBP SET SET_B VSS pseudo_res
+xrm_a A M SET SET_B VPR VSS pseudo_res
+xrm_b A M SET SET_B VPR VSS pseudo_res
+xrf_p INP_S OUTN SET SET_B VPR VSS pseudo_res
+xrf_n INN_S OUTP SET SET_B VPR VSS pseudo_res
+xrg_p GPP VBP SET SET_B VPR VSS pseudo_res
+xrg_n GPN VBP SET SET_B VPR VSS pseudo_res
 xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
 xwire_loads INP INN INP_S INN_S OUTP OUTN VSS VSS VSS wire_loads
 .ends

@@ -129,6 +129,10 @@ reset is released.
      - -0.07 / 0.014 / 0.009 mV
      - -0.51 / -0.27 / -0.14 mV
 
+The pair column and the offsets are those of the first pseudo-resistor, two thin-oxide
+pairs at zero gate-source voltage. The note on the pseudo-resistor gives the offsets
+with the tracked chain that replaced it.
+
 A positive leakage draws current out of A. At fast the first cut's PMOS junction to VDD
 fed 3.6 to 13 fA into A; with the well on B that term is gone, and what is left is the
 minimum MNS junction and, at 0.15 V, MNS subthreshold conduction with 5 mV across,

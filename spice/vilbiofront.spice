@@ -3,7 +3,7 @@
 .subckt vilbiofront INP INN OUTP OUTN TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
 
 * BIAS
-xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VDD VSS bias
+xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VPR VDD VSS bias
 
 * AMPLIFIER
 xota INP_S INN_S GPP GPN OUTP OUTN VCMFB TN VBPT IREF VCP VCN VDD VSS ota
@@ -14,20 +14,20 @@ xcap_in INP INN INP_S INN_S OUTP OUTN GPP GPN M cap_in
 xicmfb TN A M VCM VCN VCP IREF VDD VSS icmfb
 * Two pseudo-resistors in parallel: with one, the released operating point at tt
 * falls back to gmin stepping.
-xrm_a A M SET SET_B VSS pseudo_res
-xrm_b A M SET SET_B VSS pseudo_res
+xrm_a A M SET SET_B VPR VSS pseudo_res
+xrm_b A M SET SET_B VPR VSS pseudo_res
 
 * FEEDBACK PSEUDO-RESISTORS
-xrf_p INP_S OUTN SET SET_B VSS pseudo_res
-xrf_n INN_S OUTP SET SET_B VSS pseudo_res
+xrf_p INP_S OUTN SET SET_B VPR VSS pseudo_res
+xrf_n INN_S OUTP SET SET_B VPR VSS pseudo_res
 
 * PMOS GATE BIAS
-xrg_p GPP VBP SET SET_B VSS pseudo_res
-xrg_n GPN VBP SET SET_B VSS pseudo_res
+xrg_p GPP VBP SET SET_B VPR VSS pseudo_res
+xrg_n GPN VBP SET SET_B VPR VSS pseudo_res
 
 * PIN BIAS
-xrp_p INP VPIN SET SET_B VSS pseudo_res
-xrp_n INN VPIN SET SET_B VSS pseudo_res
+xrp_p INP VPIN SET SET_B VPR VSS pseudo_res
+xrp_n INN VPIN SET SET_B VPR VSS pseudo_res
 
 * BOOSTERS
 xcap_booster INP INN XP XN SAP SBP SAN SBN cap_booster

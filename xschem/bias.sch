@@ -16,6 +16,7 @@ C {devices/iopin.sym} 0 360 0 0 {name=p8 lab=VBNB}
 C {devices/iopin.sym} 0 400 0 0 {name=p9 lab=VBNBC}
 C {devices/iopin.sym} 0 440 0 0 {name=p10 lab=VBPB}
 C {devices/iopin.sym} 0 480 0 0 {name=p11 lab=VBPBC}
+C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=VPR}
 C {devices/iopin.sym} 0 520 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} 0 560 0 0 {name=p13 lab=VSS}
 T {REFERENCE
@@ -410,3 +411,122 @@ C {devices/lab_pin.sym} 5540 590 0 0 {name=l379 lab=B2C}
 C {devices/lab_pin.sym} 5540 560 0 1 {name=l380 lab=VDD}
 T {w=0.5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
 T {series} 5620 544 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 320 0 0 {name=MPR1 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 290 0 1 {name=l353 lab=VDD}
+C {devices/lab_pin.sym} 8060 320 0 0 {name=l354 lab=VBP}
+C {devices/lab_pin.sym} 8100 350 0 0 {name=l355 lab=PR1}
+C {devices/lab_pin.sym} 8100 320 0 1 {name=l356 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 290 0 0 0.25 0.25 {layer=13}
+T {unit of the stack} 8180 304 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 440 0 0 {name=MPR2 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 410 0 1 {name=l357 lab=PR1}
+C {devices/lab_pin.sym} 8060 440 0 0 {name=l358 lab=VBP}
+C {devices/lab_pin.sym} 8100 470 0 0 {name=l359 lab=PR2}
+C {devices/lab_pin.sym} 8100 440 0 1 {name=l360 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 410 0 0 0.25 0.25 {layer=13}
+T {series} 8180 424 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 560 0 0 {name=MPR3 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 530 0 1 {name=l361 lab=PR2}
+C {devices/lab_pin.sym} 8060 560 0 0 {name=l362 lab=VBP}
+C {devices/lab_pin.sym} 8100 590 0 0 {name=l363 lab=PR3}
+C {devices/lab_pin.sym} 8100 560 0 1 {name=l364 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 530 0 0 0.25 0.25 {layer=13}
+T {series} 8180 544 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 680 0 0 {name=MPR4 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 650 0 1 {name=l365 lab=PR3}
+C {devices/lab_pin.sym} 8060 680 0 0 {name=l366 lab=VBP}
+C {devices/lab_pin.sym} 8100 710 0 0 {name=l367 lab=PR4}
+C {devices/lab_pin.sym} 8100 680 0 1 {name=l368 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 650 0 0 0.25 0.25 {layer=13}
+T {series} 8180 664 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 800 0 0 {name=MPR5 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 770 0 1 {name=l369 lab=PR4}
+C {devices/lab_pin.sym} 8060 800 0 0 {name=l370 lab=VBP}
+C {devices/lab_pin.sym} 8100 830 0 0 {name=l371 lab=PR5}
+C {devices/lab_pin.sym} 8100 800 0 1 {name=l372 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 770 0 0 0.25 0.25 {layer=13}
+T {series} 8180 784 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 920 0 0 {name=MPR6 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 890 0 1 {name=l373 lab=PR5}
+C {devices/lab_pin.sym} 8060 920 0 0 {name=l374 lab=VBP}
+C {devices/lab_pin.sym} 8100 950 0 0 {name=l375 lab=PR6}
+C {devices/lab_pin.sym} 8100 920 0 1 {name=l376 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 890 0 0 0.25 0.25 {layer=13}
+T {series} 8180 904 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 1040 0 0 {name=MPR7 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 1010 0 1 {name=l377 lab=PR6}
+C {devices/lab_pin.sym} 8060 1040 0 0 {name=l378 lab=VBP}
+C {devices/lab_pin.sym} 8100 1070 0 0 {name=l379 lab=PR7}
+C {devices/lab_pin.sym} 8100 1040 0 1 {name=l380 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 1010 0 0 0.25 0.25 {layer=13}
+T {series} 8180 1024 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8080 1160 0 0 {name=MPR8 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8100 1130 0 1 {name=l381 lab=PR7}
+C {devices/lab_pin.sym} 8060 1160 0 0 {name=l382 lab=VBP}
+C {devices/lab_pin.sym} 8100 1190 0 0 {name=l383 lab=PR8}
+C {devices/lab_pin.sym} 8100 1160 0 1 {name=l384 lab=VDD}
+T {w=0.3u l=10u ng=1} 8180 1130 0 0 0.25 0.25 {layer=13}
+T {series} 8180 1144 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 320 0 0 {name=MPR9 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 290 0 1 {name=l385 lab=PR8}
+C {devices/lab_pin.sym} 8460 320 0 0 {name=l386 lab=VBP}
+C {devices/lab_pin.sym} 8500 350 0 0 {name=l387 lab=PR9}
+C {devices/lab_pin.sym} 8500 320 0 1 {name=l388 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 290 0 0 0.25 0.25 {layer=13}
+T {series} 8580 304 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 440 0 0 {name=MPR10 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 410 0 1 {name=l389 lab=PR9}
+C {devices/lab_pin.sym} 8460 440 0 0 {name=l390 lab=VBP}
+C {devices/lab_pin.sym} 8500 470 0 0 {name=l391 lab=PR10}
+C {devices/lab_pin.sym} 8500 440 0 1 {name=l392 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 410 0 0 0.25 0.25 {layer=13}
+T {series} 8580 424 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 560 0 0 {name=MPR11 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 530 0 1 {name=l393 lab=PR10}
+C {devices/lab_pin.sym} 8460 560 0 0 {name=l394 lab=VBP}
+C {devices/lab_pin.sym} 8500 590 0 0 {name=l395 lab=PR11}
+C {devices/lab_pin.sym} 8500 560 0 1 {name=l396 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 530 0 0 0.25 0.25 {layer=13}
+T {series} 8580 544 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 680 0 0 {name=MPR12 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 650 0 1 {name=l397 lab=PR11}
+C {devices/lab_pin.sym} 8460 680 0 0 {name=l398 lab=VBP}
+C {devices/lab_pin.sym} 8500 710 0 0 {name=l399 lab=PR12}
+C {devices/lab_pin.sym} 8500 680 0 1 {name=l400 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 650 0 0 0.25 0.25 {layer=13}
+T {series} 8580 664 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 800 0 0 {name=MPR13 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 770 0 1 {name=l401 lab=PR12}
+C {devices/lab_pin.sym} 8460 800 0 0 {name=l402 lab=VBP}
+C {devices/lab_pin.sym} 8500 830 0 0 {name=l403 lab=PR13}
+C {devices/lab_pin.sym} 8500 800 0 1 {name=l404 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 770 0 0 0.25 0.25 {layer=13}
+T {series} 8580 784 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 920 0 0 {name=MPR14 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 890 0 1 {name=l405 lab=PR13}
+C {devices/lab_pin.sym} 8460 920 0 0 {name=l406 lab=VBP}
+C {devices/lab_pin.sym} 8500 950 0 0 {name=l407 lab=PR14}
+C {devices/lab_pin.sym} 8500 920 0 1 {name=l408 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 890 0 0 0.25 0.25 {layer=13}
+T {series} 8580 904 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 1040 0 0 {name=MPR15 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 1010 0 1 {name=l409 lab=PR14}
+C {devices/lab_pin.sym} 8460 1040 0 0 {name=l410 lab=VBP}
+C {devices/lab_pin.sym} 8500 1070 0 0 {name=l411 lab=PR15}
+C {devices/lab_pin.sym} 8500 1040 0 1 {name=l412 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 1010 0 0 0.25 0.25 {layer=13}
+T {series} 8580 1024 0 0 0.25 0.25 {}
+C {symbols/pmos_hv.sym} 8480 1160 0 0 {name=MPR16 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 8500 1130 0 1 {name=l413 lab=PR15}
+C {devices/lab_pin.sym} 8460 1160 0 0 {name=l414 lab=VBP}
+C {devices/lab_pin.sym} 8500 1190 0 0 {name=l415 lab=VPR}
+C {devices/lab_pin.sym} 8500 1160 0 1 {name=l416 lab=VDD}
+T {w=0.3u l=10u ng=1} 8580 1130 0 0 0.25 0.25 {layer=13}
+T {series} 8580 1144 0 0 0.25 0.25 {}
+C {symbols/nmos_hv.sym} 8080 1280 0 0 {name=MNPR model=sg13_hv_nmos w=80u l=10u ng=8 as=1.7e-11 ad=1.36e-11 ps=1.034e-04 pd=8.272e-05}
+C {devices/lab_pin.sym} 8100 1250 0 1 {name=l417 lab=VPR}
+C {devices/lab_pin.sym} 8060 1280 0 0 {name=l418 lab=VPR}
+C {devices/lab_pin.sym} 8100 1310 0 0 {name=l419 lab=VSS}
+C {devices/lab_pin.sym} 8100 1280 0 1 {name=l420 lab=VSS}
+T {w=80u l=10u ng=8} 8180 1250 0 0 0.25 0.25 {layer=13}
+T {diode, 267 sink units wide} 8180 1264 0 0 0.25 0.25 {}

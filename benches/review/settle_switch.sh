@@ -1,9 +1,9 @@
 #!/bin/sh
 set -eu
 
-# The settle switch alone at one corner: on-resistance at the node voltages of its
-# three uses, off leakage into the teraohm side, and what the pair carries with 5 mV
-# across it. Plain ngspice with the kit's corner libraries, no signoff.
+# The pseudo-resistor leaf alone at one corner: its resistance at 10 mV, the settle
+# switch's on-resistance at the node voltages of its uses and its off leakage into
+# the teraohm side. Plain ngspice with the kit's corner libraries, no signoff.
 
 corner=${1:-tt}
 case $corner in
@@ -15,7 +15,9 @@ esac
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice
 root=$(pwd)
 folder=build/review/settle_switch/$corner
-[ -s build/xschem/pseudo_res.spice ] || { echo "settle_switch: run make netlists first" >&2; exit 1; }
+for cell in pseudo_res bias; do
+    [ -s build/xschem/$cell.spice ] || { echo "settle_switch: run make netlists first" >&2; exit 1; }
+done
 rm -rf "$folder"
 mkdir -p "$folder"
 
@@ -26,7 +28,9 @@ cat > "$folder/run.sp" <<DECK
 .lib $kit/models/cornerMOSlv.lib mos_$process
 .temp $temp
 .param vdd=$vdd
+.option gmin=1e-15 pivtol=1e-21 pivrel=1e-5 itl1=500
 .include $root/build/xschem/pseudo_res.spice
+.include $root/build/xschem/bias.spice
 .include $root/benches/review/settle_switch.cir
 DECK
 {
@@ -45,9 +49,9 @@ if grep -qi "error\|aborted" "$folder/run.log"; then
 fi
 
 # FIGURES
-# fA over pS is mV: the offset that the leak puts across the pair.
+# fA times TOhm is mV: the offset that the leak puts across the pseudo-resistor.
 awk -v corner="$corner" '
-    $2 == "=" && $1 ~ /^(ron|leak|pair|cap)/ {
+    $2 == "=" && $1 ~ /^(ron|leak|pair|cap|res|replica|vbp)/ {
         name = $1
         gsub(/\./, "p", name)
         value[name] = $3
@@ -55,9 +59,11 @@ awk -v corner="$corner" '
     }
     END {
         split("0p15 0p6 0p95", nodes)
+        split("015 060 095", chains)
         for (i = 1; i <= 3; i++) {
             node = nodes[i]
-            printf "%s offset_mv_%s = %.3g\n", corner, node, value["leak_fa_" node] / value["pair_ps_" node]
-            printf "%s offset_first_mv_%s = %.3g\n", corner, node, value["leak_first_fa_" node] / value["pair_ps_" node]
+            resistance = value["res_tohm_" chains[i]]
+            printf "%s offset_mv_%s = %.3g\n", corner, node, value["leak_fa_" node] * resistance
+            printf "%s offset_first_mv_%s = %.3g\n", corner, node, value["leak_first_fa_" node] * resistance
         }
     }' "$folder/run.log"
