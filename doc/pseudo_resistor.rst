@@ -124,9 +124,23 @@ Channel
    * - ac, fast
      - gain 39.34 dB, f_lower 0.47 Hz, f_upper 12.1 kHz, op_dev_mv 2.1
      - gain 38.65 dB, f_lower 36.1 Hz, op_dev_mv 0.035
-   * - ac, tt (sink at 1 pA, before the bias stack was doubled)
-     - gain 39.50 dB, f_lower 0.14 Hz, f_upper 11.5 kHz, op_dev_mv 1.2
+   * - ac, tt
+     - gain 39.51 dB, f_lower 0.069 Hz, f_upper 11.5 kHz, op_dev_mv 2.2
      - no released operating point ("source stepping failed")
+   * - ac, slow
+     - gain 39.59 dB, f_lower 0.065 Hz, f_upper 10.3 kHz, op_dev_mv 9.3, zin_min 0.93 GOhm
+     - no released operating point
+   * - tran, tt
+     - gain_dry_db 39.51, gain_nc_db 39.11
+     - 39.76, 39.39
+   * - startup, tt
+     - stops at 4.2 us, "Timestep too small" on node inj_p
+     - dev_mv 56.8
+
+The slow corner now has a released operating point, but its 9.3 mV sits close to the
+10 mV limit. The zin row still fails at every corner for reasons outside this leaf.
+The startup deck stops during the 10 us supply ramp, before any pseudo-resistor
+matters, on the numerical problem that the note on the settle switch describes.
 
 The lower corner at fast, 0.47 Hz, puts the small-signal Rf at about 3.4 TOhm with Cf
 of 100 fF, above the 10 mV figure because the chain is more resistive at zero bias than
