@@ -31,10 +31,10 @@ The leaf now sets its gate-source voltage from a current:
   because a 0.15 um device at ff, 70 C carries as much as a 10 um one.
 - The settle switch (MNS, MPS) is unchanged.
 
-What limits the fast corner is the chain's own conduction at zero gate-source voltage,
-about 0.2 pS a device at ff, 70 C. The replica there leaves only 12 mV of gate drive,
-so the figure at fast is set by the chain's length, and a lower sink current no longer
-raises it (halving the current moved 2.24 to 2.47 TOhm at 0.6 V).
+What limits the fast corner is the chain's own conduction at zero gate-source voltage.
+The replica there leaves only 12 mV of gate drive (settle_switch.sh, fast), so the
+figure at fast is set by the chain's length, and a lower sink current no longer raises
+it (halving the current moved 2.24 to 2.47 TOhm at 0.6 V, same bench).
 
 Resistance per corner
 ---------------------
@@ -148,6 +148,9 @@ in its exponential direction.
 
 Attempts that failed
 --------------------
+
+These came from scratch decks at the three corners (the kit's corner libraries, the
+same options as the bench) that were not kept.
 
 - Thin-oxide chain with the replica bias: conducts 19 GOhm at fast even at zero
   gate-source voltage (four 0.3/10 um devices), so no bias can reach 2.5 TOhm.

@@ -13,10 +13,10 @@ C {devices/iopin.sym} 0 240 0 0 {name=p6 lab=VPR}
 C {devices/iopin.sym} 0 280 0 0 {name=p5 lab=VSS}
 T {A is the teraohm node, B the driven one. VPR is the bias of the replica's sink.} 0 340 0 0 0.25 0.25 {}
 T {CHAIN
-Twelve thick-oxide PMOS in series, every gate on G and every well on B. At zero
-gate-source voltage this chain still conducts about 0.4 pS at ff, 70 C, which is what
-limits the fast corner, so it is long and thick-oxide. Thin-oxide devices conduct
-60 times more there and leak through their gates.} 140 80 0 0 0.35 0.35 {layer=4}
+Twelve thick-oxide PMOS in series, every gate on G and every well on B. At ff, 70 C
+the chain's own conduction at zero gate-source voltage limits the resistance, so it
+is long and thick-oxide. Thin-oxide devices conduct about a hundred times more there
+and leak through their gates.} 140 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos_hv.sym} 200 320 0 0 {name=MR1 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l1 lab=A}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l2 lab=G}
@@ -94,7 +94,7 @@ T {B end} 660 904 0 0 0.25 0.25 {}
 T {REPLICA
 G sits one replica gate-source voltage below B. The replica carries about 1 pA from
 the sink, so the chain's conductance follows that current and the temperature voltage
-rather than a threshold: 8.5, 8.7 and 2.9 TOhm at slow, tt and fast.} 960 80 0 0 0.35 0.35 {layer=4}
+rather than a threshold.} 960 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos_hv.sym} 1040 320 0 0 {name=MPR model=sg13_hv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l49 lab=B}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l50 lab=G}
