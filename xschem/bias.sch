@@ -530,3 +530,6 @@ C {devices/lab_pin.sym} 8100 1310 0 0 {name=l419 lab=VSS}
 C {devices/lab_pin.sym} 8100 1280 0 1 {name=l420 lab=VSS}
 T {w=80u l=10u ng=8} 8180 1250 0 0 0.25 0.25 {layer=13}
 T {diode, 267 sink units wide} 8180 1264 0 0 0.25 0.25 {}
+T {PSEUDO-RESISTOR SINK
+A stack of sixteen PMOS units on VBP feeds about 0.35 nA into a wide diode. Each
+pseudo-resistor sinks about 0.5 pA from its replica through two diode units in series.} 8000 80 0 0 0.35 0.35 {layer=4}
