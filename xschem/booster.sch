@@ -151,8 +151,8 @@ T {w=0.15u l=10u ng=1} 3480 310 0 0 0.25 0.25 {layer=13}
 T {servo pseudo-resistor pair, about 1.7e12 Ohm at
 tt} 3480 324 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 3380 460 0 0 {name=MR2 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3400 430 0 0 {name=l902 lab=S1}
-C {devices/lab_pin.sym} 3360 460 0 0 {name=l903 lab=S1}
+C {devices/lab_pin.sym} 3400 430 0 0 {name=l902 lab=G}
+C {devices/lab_pin.sym} 3360 460 0 0 {name=l903 lab=G}
 C {devices/lab_pin.sym} 3400 490 0 0 {name=l904 lab=R1}
 C {devices/lab_pin.sym} 3400 460 0 1 {name=l905 lab=R1}
 T {w=0.15u l=10u ng=1} 3480 430 0 0 0.25 0.25 {layer=13}
@@ -224,17 +224,3 @@ C {devices/lab_pin.sym} 3380 730 0 0 {name=l900 lab=G}
 C {devices/lab_pin.sym} 3380 790 0 0 {name=l901 lab=X}
 T {1 x 3.1u x 3.1u} 3480 730 0 0 0.25 0.25 {layer=13}
 T {about 15 fF: the servo's flat damping g is G0 Cz/(Cs + Cz)} 3480 744 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 7920 200 0 0 {name=MR3 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 7940 170 0 0 {name=l906 lab=S1}
-C {devices/lab_pin.sym} 7900 200 0 0 {name=l907 lab=S1}
-C {devices/lab_pin.sym} 7940 230 0 0 {name=l908 lab=R2}
-C {devices/lab_pin.sym} 7940 200 0 1 {name=l909 lab=R2}
-T {w=0.15u l=10u ng=1} 8020 170 0 0 0.25 0.25 {layer=13}
-T {second pair doubles tau} 8020 184 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 7920 320 0 0 {name=MR4 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 7940 290 0 0 {name=l910 lab=G}
-C {devices/lab_pin.sym} 7900 320 0 0 {name=l911 lab=G}
-C {devices/lab_pin.sym} 7940 350 0 0 {name=l912 lab=R2}
-C {devices/lab_pin.sym} 7940 320 0 1 {name=l913 lab=R2}
-T {w=0.15u l=10u ng=1} 8020 290 0 0 0.25 0.25 {layer=13}
-T {mirror of MR3} 8020 304 0 0 0.25 0.25 {}
