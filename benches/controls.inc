@@ -14,3 +14,12 @@ vhold_n hold_n_d 0 0
 rhold_n hold_n_d hold_n 1k
 btin tin_d 0 v=v(vdd)/2
 rtin tin_d tin 1k
+
+* PADS
+* Each control input carries a pad's capacitance; without it the 1 kOhm drive and
+* the bare gate make a picosecond node that stops the supply ramp of startup.
+cpad_bst_en bst_en 0 1p
+cpad_inj_p inj_p 0 1p
+cpad_inj_n inj_n 0 1p
+cpad_hold_p hold_p 0 1p
+cpad_hold_n hold_n 0 1p

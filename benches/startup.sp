@@ -7,7 +7,7 @@
 
 * SUPPLY RAMP AND RESET
 * RST_N is held low for 20 ms after VDD is valid, then released.
-.option method=gear
+.option method=gear reltol=1e-4
 .param ramp=10u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 iref vdd iref 100n

@@ -28,7 +28,7 @@ rtin tin_d tin 1k
 * INTEGRATION
 * The floating pin drives the booster-on states between the rails, where trapezoidal
 * steps ring at the reference node and stop the run, so this deck integrates with gear.
-.option method=gear
+.option method=gear reltol=1e-4
 
 .save v(outp) v(outn) v(busy)
 

@@ -75,9 +75,8 @@ point must hold against.
      - 0.79 pA
 
 A 6 fA leak against 3.8e10 Ohm at fast is 0.2 mV, so leakage explains none of the
-remaining offset. Tighter tolerances (reltol 1e-5 or 1e-6, abstol 1e-16) fail to
-converge, so the 5 to 8 mV at tt is the limit of the default tolerances and not a
-circuit offset.
+remaining offset. The 5 to 8 mV that remained at tt came from the capacitor resistor
+at 1 kOhm (next section).
 
 Attempts before the fix
 -----------------------
@@ -88,9 +87,8 @@ Attempts before the fix
   back, and the run was stopped there.
 - ``optran``: stops with "timestep too small".
 
-The raised resistor is a simulation measure of the benches only. It changes no DC
-solution, and with 100 fF units it puts each unit's pole above 1 GHz, far above the
-10 MHz that any bench reaches. The transient benches keep the kit's model as it is.
+The raised resistor was a simulation measure of the benches only. The next section
+replaces it.
 
 Bench slips met on the way
 --------------------------
@@ -105,3 +103,34 @@ Bench slips met on the way
 - With the whole channel and the loop-gain harness in one deck, the released operating
   point fell back to gmin stepping at tt. The ``stab`` deck now holds the harness alone,
   and the minimum of Re{Y_pin} moved to ``ac``.
+
+Capacitor resistor dropped
+--------------------------
+
+At 1 kOhm each unit's inner node still kept a KCL residual within the solver's
+tolerance, about 60 aA, which its teraohm node then carried through its
+pseudo-resistor. A node with the top plates of 200 units sat 22 mV off in a deck of
+its own with one pseudo-resistor pair, and 0.05 mV with one unit. In a transient the
+kit's 55 mOhm did worse: the same 200 units on a node held by 1.7 TOhm drifted by
+0.8 mV/ms, some 80 fA a unit, and did not drift at all with the resistor at 1 kOhm or
+dropped. In the channel that drift collapsed the booster's X within 30 ms of the release
+(note "Booster headroom at X").
+
+Every bench now runs on a listing written by the deck itself (``listing runnable``)
+in which ``benches/flatten_caps.sh`` drops each unit's series resistor and joins its
+capacitor to PLUS, and adds back the ``.temp`` that the listing drops. This leaves out
+55 mOhm against the unit's 160 kOhm reactance at 10 MHz. ``ac``, ``noise`` and
+``stab`` take both their reset and their released operating point from that listing,
+and ``release_op.sh`` only sets RST_N high and adds the nodesets. The transient benches
+run their ``tran`` on it.
+
+The solver options of the sign-off configuration are pivtol 1e-21 and pivrel 1e-5 (the
+teraohm nodes' pivots are below the default pivtol of 1e-13), itl1 5000 (the released
+operating point of the channel with the drawn OTA needed more than 500 Newton
+iterations at tt) and gmin 1e-15. ``opfigures.py`` accepts a released operating point
+reached by a gmin stepping that completes, because that stepping ends in a plain Newton
+solve. A failed source stepping, a transient operating point or a singular matrix is
+still refused.
+
+With these, the released operating point at tt puts every teraohm node within 3.3 mV
+of its reference (signoff sim ac, tt, all four drawn leaves extracted).
