@@ -46,12 +46,13 @@ proc mos::kind {type} {
 
 # DEVICE
 # Generates the device and returns its outline, strip and gate centres and the
-# ring's centre lines, all relative to the device centre.
-proc mos::device {type w l nf up} {
+# ring's centre lines, all relative to the device centre. Further arguments are
+# generator parameters, such as polycov.
+proc mos::device {type w l nf up args} {
     variable cells
     lassign [kind $type] diffc tap
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
-        guard 1 topc $up botc [expr {1 - $up}] doports 0 set_y_to_guard 0.42]
+        guard 1 topc $up botc [expr {1 - $up}] doports 0 set_y_to_guard 0.42 {*}$args]
     lappend cells $cell
     set here [cellname list self]
     load $cell
@@ -84,7 +85,8 @@ proc mos::via2 {x y} {
 
 # ROW
 # Places the device centred at x y and draws a stub from every strip and gate
-# to the track of its net, given as net and height in two lists.
+# to the track of its net, given as net and height in two lists. A strip or
+# gate whose net is empty gets no stub.
 proc mos::row {device x y strips gates strip_tracks gate_tracks} {
     variable stub
     variable reach
@@ -101,6 +103,7 @@ proc mos::row {device x y strips gates strip_tracks gate_tracks} {
         lappend reach($net,$end) [expr {$x + $at}]
     }
     foreach net $gates at [dict get $device gates] {
+        if {$net eq ""} continue
         set end [dict get $gate_tracks $net]
         claim $net [expr {$x + $at}] $pad $end
         mim::rect m2 [expr {$x + $at - $stub / 2}] $pad [expr {$x + $at + $stub / 2}] $end

@@ -4,6 +4,7 @@ PYTHON_EXE ?= python3
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/cap_*.tcl))
 LAYOUT_CELLS += cmfb
 LAYOUT_CELLS += ota
+LAYOUT_CELLS += pseudo_res
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
@@ -44,6 +45,11 @@ doc/cmfb.png: build/layout/cmfb.gds layout/png.py
 build/layout/ota.gds: layout/ota.tcl layout/mos_row.tcl layout/mim_array.tcl
 	$(call magic_cell,ota)
 doc/ota.png: build/layout/ota.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
+
+build/layout/pseudo_res.gds: layout/pseudo_res.tcl layout/mos_row.tcl layout/mim_array.tcl
+	$(call magic_cell,pseudo_res)
+doc/pseudo_res.png: build/layout/pseudo_res.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
 
 # PLOTS
