@@ -21,10 +21,16 @@ ce_n vcm_b inn 10n
 
 .control
 * The reset and the released operating points both run on a listing in which each
-* cap_cmim unit's series resistor is dropped (flatten_caps.sh).
+* cap_cmim unit's series resistor is dropped (flatten_caps.sh), and the reset one
+* starts from a solution at 27 C (warm_start.sh).
 listing runnable > flat.sp
 shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
-source flat.sp
+shell sh "$ROOT/benches/warm_start.sh" warm
+source warm.sp
+op
+wrnodev warm_op.txt
+shell sh "$ROOT/benches/warm_start.sh" seed
+source reset.sp
 op
 wrnodev reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
