@@ -60,9 +60,10 @@ proc mim::tie {x y} {
 
 # ARRAY
 # Draws one array with its dummy ring at x0 y0 (centre of the lower left ring
-# unit) and its buses, and labels each bus at the end named in ends.
+# unit) and its buses, and labels each bus at the end named in ends, except
+# the buses of inner nets.
 # buses: {n {{NET layer} ...} s {...}}, nearest bus first.
-proc mim::draw {x0 y0 columns capacitors buses ends} {
+proc mim::draw {x0 y0 columns capacitors buses ends {inner {}}} {
     variable pitch
     variable plate
     variable mim
@@ -215,6 +216,7 @@ proc mim::draw {x0 y0 columns capacitors buses ends} {
             set from [expr {$right - 2 * $half}]
         }
         rect $layer $x1 $y1 $x2 $y2
+        if {$net in $inner} continue
         pin $net $layer $from $y1 [expr {$from + 2 * $half}] $y2
     }
 }

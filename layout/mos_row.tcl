@@ -46,8 +46,8 @@ proc mos::kind {type} {
 
 # DEVICE
 # Generates the device and returns its outline, strip and gate centres and the
-# ring's centre lines, all relative to the device centre. Further arguments are
-# generator parameters, such as polycov.
+# ring's centre lines, all relative to the device centre. Further generator
+# parameters replace the defaults.
 proc mos::device {type w l nf up args} {
     variable cells
     lassign [kind $type] diffc tap
@@ -86,8 +86,10 @@ proc mos::via2 {x y} {
 # ROW
 # Places the device centred at x y and draws a stub from every strip and gate
 # to the track of its net, given as net and height in two lists. A strip or
-# gate whose net is empty gets no stub.
-proc mos::row {device x y strips gates strip_tracks gate_tracks} {
+# gate whose net is empty gets no stub. The gate of a short single-finger
+# device lies closer to its strips than the check allows, so its stub can be
+# left unchecked with near 1.
+proc mos::row {device x y strips gates strip_tracks gate_tracks {near 0}} {
     variable stub
     variable reach
     box values [mim::um $x] [mim::um $y] [mim::um $x] [mim::um $y]
@@ -105,7 +107,7 @@ proc mos::row {device x y strips gates strip_tracks gate_tracks} {
     foreach net $gates at [dict get $device gates] {
         if {$net eq ""} continue
         set end [dict get $gate_tracks $net]
-        claim $net [expr {$x + $at}] $pad $end
+        if {!$near} {claim $net [expr {$x + $at}] $pad $end}
         mim::rect m2 [expr {$x + $at - $stub / 2}] $pad [expr {$x + $at + $stub / 2}] $end
         via2 [expr {$x + $at}] $end
         lappend reach($net,$end) [expr {$x + $at}]

@@ -5,6 +5,7 @@ LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/cap_*.tcl))
 LAYOUT_CELLS += cmfb
 LAYOUT_CELLS += ota
 LAYOUT_CELLS += pseudo_res
+LAYOUT_CELLS += booster
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
@@ -51,6 +52,12 @@ build/layout/pseudo_res.gds: layout/pseudo_res.tcl layout/mos_row.tcl layout/mim
 	$(call magic_cell,pseudo_res)
 doc/pseudo_res.png: build/layout/pseudo_res.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
+# The MIM hatch of the 264 filter units alone would take the plot past 200 kB,
+# so the booster is drawn up to Metal5.
+build/layout/booster.gds: layout/booster.tcl layout/mos_row.tcl layout/mim_array.tcl
+	$(call magic_cell,booster)
+doc/booster.png: build/layout/booster.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) 1/0,5/0,8/0,10/0,30/0,50/0,67/0
 
 # PLOTS
 doc/%.png: build/layout/%.gds layout/png.py

@@ -1,0 +1,42 @@
+* booster servo: operating point and supply current of the extracted block
+
+* SUPPLIES AND BIAS
+* Ideal sources at the levels of the bias leaf at each corner, picked by the
+* supply (tt 1.2 V, slow 1.08 V, fast 1.32 V), and a copy of its reference
+* diode MR0 at 100 nA for VBNY, which the channel ties to IREF.
+vdd vdd 0 {vdd}
+.param level_vbnb = {vdd > 1.25 ? 0.260608 : vdd < 1.15 ? 0.325471 : 0.291896}
+.param level_vbnbc = {vdd > 1.25 ? 0.416919 : vdd < 1.15 ? 0.622012 : 0.522262}
+.param level_vbpb = {vdd > 1.25 ? 0.763472 : vdd < 1.15 ? 0.53888 : 0.648435}
+.param level_vbpbc = {vdd > 1.25 ? 0.431036 : vdd < 1.15 ? 0.10185 : 0.254623}
+vvbnb vbnb 0 {level_vbnb}
+vvbnbc vbnbc 0 {level_vbnbc}
+vvbpb vbpb 0 {level_vbpb}
+vvbpbc vbpbc 0 {level_vbpbc}
+iref vdd iref 100n
+xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* DUT
+* Booster on. Cn is the drawn 6.76 pF of cap_booster at tt. The supply runs
+* through its own source, so that the bias copies are not counted.
+* The acquire switch is closed for the operating point, as in reset: X and G
+* are teraohm nodes, and with it open the solver fails and falls back on a
+* state with the converter collapsed.
+vsupply vdd vdd_dut dc 0
+xdut x sa sb en en_b set set_b vbnb vbnbc vbpb vbpbc iref vdd_dut 0 booster
+cn sa sb 6.76p
+ven en 0 {vdd}
+ven_b en_b 0 0
+vset set 0 {vdd}
+vset_b set_b 0 0
+
+.control
+op
+let supply = i(vsupply)*1e9
+echo "supply_na = $&supply"
+echo "x_v = $&v(x)"
+echo "sa_v = $&v(sa)"
+echo "sb_v = $&v(sb)"
+.endc
+
+.end

@@ -1,0 +1,236 @@
+source [file join [file dirname [info script]] mim_array.tcl]
+source [file join [file dirname [info script]] mos_row.tcl]
+
+load booster
+set mim::unit [magic::gencell_makecell sg13g2::cap_cmim w 8.11 l 8.11 doports 0]
+set zero [magic::gencell_makecell sg13g2::cap_cmim w 3.1 l 3.1 doports 0]
+load booster
+units microns
+
+# DEVICES
+# Each series stack is one diffusion with its inner strips left open. The tail
+# stacks are split into an upper and a lower pair of fingers and placed as a
+# cross quad, A upper left over B lower left. Narrow devices get a gate contact
+# of half the gate length, because the full one comes within 0.18 um of their
+# widened strip contacts (M1.b).
+set diode [mos::device sg13_lv_pmos 0.5 6 1 1]
+set load [mos::device sg13_lv_pmos 0.42 10 4 1]
+set load_cascode [mos::device sg13_lv_pmos 0.15 10 1 1 polycov 50 viagate 50]
+set switch_p [mos::device sg13_lv_pmos 0.5 0.13 1 1 viagate 0 set_y_to_guard 0.8]
+set servo [mos::device sg13_hv_pmos 5 5 1 1]
+set acquire_p [mos::device sg13_hv_pmos 0.3 0.45 1 1 polycov 50 viagate 50 gate_to_polycont 0.32]
+set pseudo [mos::device sg13_lv_pmos 0.15 10 2 1 polycov 50 viagate 50]
+set switch_n [mos::device sg13_lv_nmos 0.5 0.13 1 0 viagate 0 set_y_to_guard 0.8]
+set acquire_n [mos::device sg13_hv_nmos 0.3 0.45 1 0 polycov 50 viagate 50 gate_to_polycont 0.32]
+set pair_b [mos::device sg13_lv_nmos 2 2 1 1]
+set pair_a [mos::device sg13_lv_nmos 0.2 10 1 0 polycov 50 viagate 50]
+set sink [mos::device sg13_lv_nmos 0.6 4 1 1]
+set tail_cascode [mos::device sg13_lv_nmos 0.5 2 1 1]
+set tail_upper [mos::device sg13_lv_nmos 0.6 10 2 1]
+set tail_lower [mos::device sg13_lv_nmos 0.6 10 4 0]
+
+proc height {args} {
+    set tallest 0
+    foreach device $args {
+        lassign [dict get $device outline] - y1 - y2
+        set tallest [expr {max($tallest, $y2 - $y1)}]
+    }
+    return $tallest
+}
+proc width {device} {lassign [dict get $device outline] x1 - x2 -; return [expr {$x2 - $x1}]}
+
+# Strips of the narrow devices carry less Metal1 than M1.d asks, and open
+# strips less Metal2 than M2.d, so each gets a patch on its stub side.
+proc widen {device x y up open} {
+    set middle [expr {$y + [dict get $device middle]}]
+    set y1 [expr {$up ? $middle - 0.3 : $middle - 0.05}]
+    set y2 [expr {$up ? $middle + 0.05 : $middle + 0.3}]
+    foreach at [dict get $device strips] net $open {
+        set xs [expr {$x + $at}]
+        mim::rect m1 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+        if {$net eq ""} {mim::rect m2 [expr {$xs - 0.15}] [expr {$y1 - 0.05}] [expr {$xs + 0.15}] [expr {$y2 + 0.05}]}
+    }
+}
+
+# The gate pad of a 0.13 um switch has no via of its own, because its Metal2
+# would crowd the strips. A Metal1 riser takes the gate 0.45 um further out to
+# a via, and the stub starts there.
+proc riser {device x y up} {
+    set pad [expr {$y + [dict get $device pad]}]
+    set end [expr {$pad + ($up ? 0.45 : -0.45)}]
+    mim::rect m1 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] [expr {$end + ($up ? 0.15 : -0.15)}]
+    mim::rect via1 [expr {$x - 0.15}] [expr {$end - 0.15}] [expr {$x + 0.15}] [expr {$end + 0.15}]
+    return [dict replace $device pad [expr {$end - $y}]]
+}
+
+# Tracks from the top of a channel down. A number in nets is extra space.
+proc channel {top nets} {
+    set tracks {}
+    set y [expr {$top - 0.6}]
+    foreach net $nets {
+        if {[string is double $net]} {
+            set y [expr {$y - $net}]
+            continue
+        }
+        dict set tracks $net $y
+        set y [expr {$y - $mos::pitch}]
+    }
+    return $tracks
+}
+proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}
+
+# ROWS
+# The load and the servo at the top, the converter in the middle and the
+# tails at the bottom. Each channel holds the tracks of the row above first and
+# of the row below last. X and G run only in the two channels around the servo
+# row, with a spare pitch between them.
+set h1 [height $diode $load $load_cascode]
+set h2 [height $switch_p $servo $acquire_p $pseudo]
+set h3 [height $switch_n $acquire_n $pair_b $pair_a $sink]
+set h5 [height $tail_cascode $tail_upper]
+set h6 [height $tail_lower]
+
+set channel_0 [channel 0 {VBPBC VBPB Y}]
+set y1 [expr {[bottom $channel_0] - $h1 / 2}]
+set channel_1 [channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B SET_B}]
+set y2 [expr {[bottom $channel_1] - $h2 / 2}]
+set channel_2 [channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY}]
+set y3 [expr {[bottom $channel_2] - $h3 / 2}]
+set channel_3 [channel [expr {$y3 - $h3 / 2}] {EN SET Y SBN VSS VBNBC VBNB}]
+set y5 [expr {[bottom $channel_3] - $h5 / 2}]
+set channel_5 [channel [expr {$y5 - $h5 / 2}] {SA TA2 TB2 SBN TA1B TB1B VSS}]
+set y6 [expr {[bottom $channel_5] - $h6 / 2}]
+set channel_6 [channel [expr {$y6 - $h6 / 2}] {VBNB}]
+
+# Columns are set so that the stubs of X, G, SB and SBN from the servo row and
+# from the converter row meet on the same x.
+set x_switch 1.2
+set x_servo 7.92
+set x_acquire 15.085
+set x_pseudo 29.69
+set x_acquire_n 5.335
+set x_pair_b 10.61
+set x_pair_a 20.72
+set x_sink 31.57
+set x_diode 4.16
+set x_load_cascode 29.69
+set x_load 58.61
+set x_tails 40.0
+set x_upper_a [expr {$x_tails - 11.85}]
+set x_upper_b [expr {$x_tails + 11.85}]
+set x_cascode_a [expr {$x_tails - 26.86}]
+set x_cascode_b [expr {$x_tails + 26.86}]
+
+set switch_p [riser $switch_p $x_switch $y2 1]
+set switch_n [riser $switch_n $x_switch $y3 0]
+
+mos::row $diode $x_diode $y1 {Y VDD} {Y} $channel_1 $channel_0
+mos::row $load_cascode $x_load_cascode $y1 {X XL2} {VBPBC} $channel_1 $channel_0
+mos::row $load $x_load $y1 {XL2 {} {} {} VDD} {VBPB VBPB VBPB VBPB} $channel_1 $channel_0
+
+mos::row $switch_p $x_switch $y2 {SB SBN} {EN_B} $channel_2 $channel_1 1
+mos::row $servo $x_servo $y2 {VDD X} {G} $channel_2 $channel_1
+mos::row $acquire_p $x_acquire $y2 {G X} {SET_B} $channel_2 $channel_1 1
+mos::row $pseudo $x_pseudo $y2 {X {} G} {X G} $channel_2 $channel_1
+
+mos::row $switch_n $x_switch $y3 {SB SBN} {EN} $channel_2 $channel_3 1
+mos::row $acquire_n $x_acquire_n $y3 {G X} {SET} $channel_2 $channel_3 1
+mos::row $pair_b $x_pair_b $y3 {Y SBN} {X} $channel_3 $channel_2
+mos::row $pair_a $x_pair_a $y3 {X SA} {Y} $channel_2 $channel_3
+mos::row $sink $x_sink $y3 {Y VSS} {VBNY} $channel_3 $channel_2
+
+mos::row $tail_cascode $x_cascode_a $y5 {SA TA2} {VBNBC} $channel_5 $channel_3
+mos::row $tail_upper $x_upper_a $y5 {TA2 {} TA1B} {VBNB VBNB} $channel_5 $channel_3
+mos::row $tail_upper $x_upper_b $y5 {TB1B {} TB2} {VBNB VBNB} $channel_5 $channel_3
+mos::row $tail_cascode $x_cascode_b $y5 {TB2 SBN} {VBNBC} $channel_5 $channel_3
+mos::row $tail_lower $x_tails $y6 {TB1B {} VSS {} TA1B} {VBNB VBNB VBNB VBNB} $channel_5 $channel_6
+
+widen $load_cascode $x_load_cascode $y1 1 {X XL2}
+widen $load $x_load $y1 1 {XL2 {} {} {} VDD}
+widen $acquire_p $x_acquire $y2 1 {G X}
+widen $pseudo $x_pseudo $y2 1 {X {} G}
+widen $acquire_n $x_acquire_n $y3 0 {G X}
+widen $pair_a $x_pair_a $y3 0 {X SA}
+foreach x [list $x_upper_a $x_upper_b] {widen $tail_upper $x $y5 1 {A {} B}}
+widen $tail_lower $x_tails $y6 0 {A {} B {} C}
+
+# PSEUDO-RESISTOR WELL
+# MR1 and MR2 sit in a well of their own on R1. Their middle strip drops onto
+# the ring below it through a Metal2 stub and a via.
+lassign [dict get $pseudo ring] - ring_bottom - -
+set y_ring [expr {$y2 + $ring_bottom}]
+mim::rect m2 [expr {$x_pseudo - 0.15}] [expr {$y2 + [dict get $pseudo middle]}] [expr {$x_pseudo + 0.15}] [expr {$y_ring - 0.15}]
+mim::rect via1 [expr {$x_pseudo - 0.15}] [expr {$y_ring - 0.15}] [expr {$x_pseudo + 0.15}] [expr {$y_ring + 0.15}]
+
+# FILTER ARRAY
+# CS is ten columns of twenty units above the core, both plates leaving at the
+# bottom. The VDD bus lies next to the array and the G bus below it, next to the
+# core, so that only the quiet load row faces G.
+set columns [lrepeat 10 {{20 CS}}]
+set x_array [expr {-6.5 + $mim::plate}]
+set y_array [expr {8.0 + $mim::plate}]
+mim::draw $x_array $y_array $columns {CS {G VDD s s}} {n {} s {{VDD m4} {G m5}}} {n w s w} {G}
+set y_vdd_bus [expr {$y_array - $mim::plate - 2.0}]
+set y_g_bus [expr {$y_array - $mim::plate - 6.0}]
+
+# G is no port, but its label names the net in the extraction.
+box values [mim::um -6.5] [mim::um [expr {$y_g_bus - 1.0}]] [mim::um -4.5] [mim::um [expr {$y_g_bus + 1.0}]]
+label G c m5
+
+# SPINES
+# X, SA and G get short straps beside their devices instead of spines at the
+# left edge.
+set x_x 21.9
+set x_sa 25.94
+set x_g 37.5
+set spines [list VDD -1.0 VSS -2.2 Y -3.4 SBN -4.6 VBNB -5.8 X $x_x SA $x_sa G $x_g]
+lappend mos::span(VDD) $y_vdd_bus
+lappend mos::span(G) $y_g_bus
+mim::rect via4 [expr {$x_g - 0.3}] [expr {$y_g_bus - 0.7}] [expr {$x_g + 0.3}] [expr {$y_g_bus + 0.7}]
+
+# CZ
+# Cz sits over the load cascode, whose well is on VDD, with its bottom plate
+# tabbed to the X strap and its top plate to the G strap. It is kept off the
+# pseudo-resistor, whose well is R1.
+set x_zero [expr {($x_x + $x_g) / 2}]
+box values [mim::um $x_zero] [mim::um $y1] [mim::um $x_zero] [mim::um $y1]
+getcell $zero child 0 0
+mim::rect m5 [expr {$x_x - 0.5}] [expr {$y1 - 0.5}] [expr {$x_zero - 2.0}] [expr {$y1 + 0.5}]
+mim::rect via4 [expr {$x_x - 0.3}] [expr {$y1 - 0.3}] [expr {$x_x + 0.3}] [expr {$y1 + 0.3}]
+mim::rect m6 $x_zero [expr {$y1 - 1.0}] [expr {$x_g + 1.0}] [expr {$y1 + 1.0}]
+mim::rect m5 [expr {$x_g - 0.8}] [expr {$y1 - 0.8}] [expr {$x_g + 0.8}] [expr {$y1 + 0.8}]
+mim::rect via5 [expr {$x_g - 0.5}] [expr {$y1 - 0.5}] [expr {$x_g + 0.5}] [expr {$y1 + 0.5}]
+mim::rect via4 [expr {$x_g - 0.3}] [expr {$y1 - 0.3}] [expr {$x_g + 0.3}] [expr {$y1 + 0.3}]
+lappend mos::span(X) $y1
+lappend mos::span(G) $y1
+
+# RINGS
+# The pseudo-resistor ring is R1 and joins no other ring.
+mos::tie VDD $diode $x_diode $y1 -1.0
+mos::bridge $diode $x_diode $load_cascode $x_load_cascode $y1
+mos::bridge $load_cascode $x_load_cascode $load $x_load $y1
+mos::tie VDD $switch_p $x_switch $y2 -1.0
+mos::bridge $switch_p $x_switch $servo $x_servo $y2
+mos::bridge $servo $x_servo $acquire_p $x_acquire $y2
+mos::tie VSS $switch_n $x_switch $y3 -2.2
+mos::bridge $switch_n $x_switch $acquire_n $x_acquire_n $y3
+mos::bridge $acquire_n $x_acquire_n $pair_b $x_pair_b $y3
+mos::bridge $pair_b $x_pair_b $pair_a $x_pair_a $y3
+mos::bridge $pair_a $x_pair_a $sink $x_sink $y3
+mos::tie VSS $tail_cascode $x_cascode_a $y5 -2.2
+mos::bridge $tail_cascode $x_cascode_a $tail_upper $x_upper_a $y5
+mos::bridge $tail_upper $x_upper_a $tail_upper $x_upper_b $y5
+mos::bridge $tail_upper $x_upper_b $tail_cascode $x_cascode_b $y5
+mos::tie VSS $tail_lower $x_tails $y6 -2.2
+mos::wire $spines
+
+# PINS
+# The array labels VDD on its bus.
+foreach net {X SA SB EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC VBNY VSS} {mos::pin $net $spines}
+
+select top cell
+lassign [box size] width height
+puts "booster: [box values] um, area [format %.0f [expr {$width * $height}]] um2"
+writeall force booster $mim::unit $zero {*}[lsort -unique $mos::cells]
+gds write booster.gds
+quit -noprompt
