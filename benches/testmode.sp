@@ -43,7 +43,7 @@ save v(outp) v(outn) v(busy)
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 tran 5u 0.44 0 5u
 wrdata testmode.txt v(outp) v(outn) v(busy)
 .endc

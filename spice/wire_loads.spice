@@ -1,5 +1,7 @@
-* vilbiofront estimated wire loads of the undrawn blocks
-* Each load goes when the block that owns the net is drawn and extracted.
+* vilbiofront estimated wire loads between the blocks
+* Every leaf that owns these nets is drawn, but the channel that joins them is not, so
+* the loads stand for the wires between the leaves. X's load went with the booster's
+* layout, because X runs only between the booster and cap_booster, which abut.
 
 .subckt wire_loads INP INN INP_S INN_S OUTP OUTN XP XN VSS
 
@@ -16,8 +18,5 @@ cw_inn_s INN_S VSS 10f
 cw_outp OUTP VSS 20f
 cw_outn OUTN VSS 20f
 
-* BOOSTER X
-cw_xp XP VSS 10f
-cw_xn XN VSS 10f
 
 .ends
