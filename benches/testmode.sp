@@ -20,14 +20,15 @@ csld sld 0 1p
 csdi sdi 0 1p
 
 * TEST TONE
-* 1 mV at 100 Hz keeps the booster-on output below 200 mV peak even when the clamp
-* releases at a tone peak.
-btin tin_d 0 v={vdd/2}+1m*sin(2*pi*100*time)
+* The tone is phase-locked to CLK, so each clamp releases at a zero crossing. 0.6 mV
+* keeps the booster-on output near 41 mV peak (69 mV at 1 mV, tt).
+btin tin_d 0 v={vdd/2}+0.6m*sin(2*pi*100*time)
 rtin tin_d tin 1k
 
 * INTEGRATION
-* The floating pin drives the booster-on states between the rails, where trapezoidal
-* steps ring at the reference node and stop the run, so this deck integrates with gear.
+* With trapezoidal steps, or gear at the default reltol, the run stops with "timestep
+* too small" at a state change (0.23 s at tt), so this deck integrates with gear at
+* reltol 1e-4.
 .option method=gear reltol=1e-4
 
 .save v(outp) v(outn) v(busy)
