@@ -84,18 +84,26 @@ Review of the first cut
        common-mode and single-ended drive
      - high
      - input common-mode loop (``icmfb``) through Ccm on both summing nodes
-     - not built. ``ac`` prints all three drives: C_net +2.2 pF differential, -2.4 pF
-       single-ended and -7.0 pF common mode at tt (signoff run, tt)
+     - built: ``icmfb`` senses the OTA tail node and drives both summing nodes through
+       Ccm of 1 pF a side (note "Input common-mode loop"). At tt C_net is +0.29 to
+       +0.33 pF under all three drives with every leaf but bias, icmfb and test_inject
+       extracted (signoff sim ac, tt). At fast the booster fails for another reason
+       (note "Booster headroom at X").
    * - R9
      - the pin stability rule of R3 was reversed
      - high
      - r near 3.5 R_amp and R_cm, set by ratios
-     - not built; r is about 3 MOhm against R_amp near 1.2 MOhm, as in the first cut
+     - in part. The converter's r is set by MA's moderate-inversion gm and the Y diode,
+       not yet as a ratio to R_amp and R_cm. The floating-pin ``kick`` runs that would
+       show the window are not built.
    * - R10
      - the servo rings with almost no damping
      - high
      - PI servo with a flat g of up to 40 pS
-     - not built
+     - in part. Cz from X to the servo node gives a flat g of about 100 pS at X, which
+       tracks G0 through a capacitor ratio, and Cs is 20 pF (note "Booster headroom at
+       X"). g comes from G0, not from a picoampere-biased transconductance, and its
+       damping figure is not measured: the 5 s ``kick`` run is not built.
    * - R11
      - no operating point with RST_N released
      - high
@@ -108,9 +116,11 @@ Review of the first cut
      - no transient runs at the slow corner
      - high
      - bias replicas that fit at slow (note "Bias reservations", second attempt)
-     - VBP at slow rises from 0.09 V to 0.15 V and ``power`` runs at slow. Every other
-       slow bench still stops: the reset operating point fails because the stack has no
-       headroom at slow (R15).
+     - in part. The reset operating point at slow now converges from a solution at
+       27 C (warm_start.sh), and with one of the drawn OTA, CMFB or pseudo-resistor
+       left as schematic the released one does too (signoff sim ac, slow: gain about
+       39.5 dB). With all of them extracted the released operating point at slow
+       still falls back to a transient operating point.
    * - R13
      - thick-oxide devices depart from the specification's device list
      - medium
@@ -128,9 +138,10 @@ Review of the first cut
      - the thick-oxide NMOS gate voltage sets the stack's headroom
      - high
      - budget both sides with VGS at both extremes; cascode gates from replicas
-     - in part. Saturation margins at slow, tt and fast are in the note "Bias
-       reservations". MP1 is 6 mV into triode at tt and 22 mV at fast, and the tails at
-       every corner. ``ac`` does not print the margins yet.
+     - done for the OTA: no top tail, a wide NMOS pair and cascode gates from VCM
+       replicas (note "Bias reservations"); ``ac`` prints every stack device's Vds
+       from node voltages, 170 to 306 mV at tt (signoff sim ac, tt). The booster's X
+       window is not met at fast.
    * - R16
      - a DC sweep's solution does not reach .ac and .noise
      - high
@@ -141,19 +152,26 @@ Review of the first cut
      - high
      - TIN phase-locked to CLK, released at a zero crossing, booster-on output below
        50 mV
-     - not built; the tone is 1 mV
+     - in part. TIN is phase-locked to CLK and 0.6 mV, which puts the booster-on
+       output near 41 mV peak (69 mV at 1 mV, signoff sim testmode, tt). The
+       clamp does not yet close the settle switches, and the worst-phase run is not
+       built.
    * - R18
      - the summing-node hold was stability-critical, and the single-ended figures
        eased a row
      - high
      - ``icmfb`` replaces the hold; all three drives are judged
-     - ``ac`` judges zin_min_gohm and cnet_min_pf on the worst of the three drives and
-       both pins: 0.22 GOhm and -7.0 pF at tt (signoff run, tt)
+     - ``icmfb`` replaces the hold; ``ac`` judges zin_min_gohm and cnet_min_pf on the
+       worst of the three drives and both pins: 3.35 GOhm and +0.29 pF at tt (signoff
+       sim ac, tt).
    * - R19
      - the servo was sized at tt only
      - high
      - g from a picoampere-biased transconductance, tau/G0 met at fast
-     - not built
+     - in part. The pseudo-resistors are biased from a current (note "Pseudo-resistor")
+       and vary about 6 times from
+       slow to fast, but the servo's own pair is still the plain one, so tau/G0 at fast
+       is not met, and ``kick`` at fast and slow is not built.
    * - R20
      - leakage, not the pseudo-resistors, sets the teraohm nodes' DC
      - high

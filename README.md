@@ -24,14 +24,17 @@ on, so a tester can confirm the boosting from an amplitude ratio.
  CLK RST_N SDI SLD ─ ctrl ─ INJ_P INJ_N HOLD_P HOLD_N BST_EN
 ```
 
-This is a first cut. Both function rows are met at tt, and every bench prints its figures
-at 1.2 V tt and at fast, the operating-point benches from `.ac` and `.noise` on a checked DC
-operating point. With the other pin held or both pins driven together, the booster
-over-cancels, because the input common-mode loop of the plan is not built yet, so the
-common-mode input capacitance is negative and the test-mode output runs between the
-rails. At 1.08 V and 0 C, the slow corner and the cold samples of the yield row, the
-channel has no operating point: the thick-oxide input leaves the stack no headroom
-there. The design notes in `doc/` give the causes found so far.
+The core is drawn: `ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in` and `cap_booster`
+each have a Magic Tcl script in `layout/`, are DRC and LVS clean in their own sign-off
+configurations, and run extracted in every channel bench. `bias`, `icmfb` and
+`test_inject` stay schematic with estimated wire loads between the leaves. An input
+common-mode loop (`icmfb`) makes the summing nodes a virtual ground for common mode too,
+so the pins' net capacitance is the same under differential, common-mode and
+single-ended drive. At tt the channel meets its gain, Zin, C_net, stability, function,
+start-up, test-ratio and power rows. The fast corner loses the booster, because X leaves
+its window there, and the slow corner has no released operating point with every leaf
+extracted. Noise misses at every corner. The design notes in `doc/` give the causes and
+each attempt.
 
 ## Results
 
@@ -86,18 +89,23 @@ On a fresh machine:
   device and every switch on a pseudo-resistor node are thick-oxide sg13_hv devices,
   because the kit's sg13_lv gate current (about 2.6 pA/um2 at 0.55 V, tt, 27 C) would move
   those teraohm nodes by volts and its shot noise alone would exceed the noise limit.
-- The operating-point benches (`ac`, `mc`, `noise`, `stab`) raise the 55 mOhm series
-  resistor inside the kit's `cap_cmim` to 1 kOhm in the released circuit that they
-  simulate, because 18 S a unit hides a pseudo-resistor's conductance below double
-  precision and ngspice then finds no operating point. The DC solution is the same, and
-  each unit's pole stays above 1 GHz. The transient benches use the kit's model as it is.
+- Every bench runs on a listing written by the deck itself in which the 55 mOhm series
+  resistor inside each of the kit's `cap_cmim` units is dropped (`benches/flatten_caps.sh`).
+  At 55 mOhm each unit stamps 18 S on its node, which hides a pseudo-resistor's
+  conductance below double precision, so a teraohm node landed tens of millivolts off in
+  `.op` and drifted by about 0.1 pA a unit in `.tran`. The resistor is 55 mOhm against a
+  unit's 160 kOhm reactance at 10 MHz.
+- The operating-point benches take the reset solution from a first solve at 27 C
+  (`benches/warm_start.sh`) and accept a released operating point reached by a gmin
+  stepping that completes; a transient operating point is refused.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics, edited in xschem, with the reason for each size beside the device, and the project's symbols |
-| `spice/` | the hand-written channel subcircuit and the estimated wire loads |
+| `spice/` | the hand-written channel subcircuit and the estimated wire loads between the leaves |
+| `layout/` | one Magic Tcl script per drawn leaf, the shared MIM-array and transistor-row procedures, and the plot command |
 | `benches/` | ngspice decks, the controller's d_cosim harness, the sine fit, the operating-point release (`release_op.sh`, `opfigures.py`) and the review runs |
 | `rtl/` | the test controller |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
