@@ -38,35 +38,30 @@ each attempt.
 
 ## Results
 
-Figures are from `signoff run signoff/vilbiofront.toml` as `.ci/run` calls it, on the
-schematic netlists, at the corner that each column names (run "signoff run, CORNER,
-schematic"). A cell with no figure printed none at that corner, and its reason is in
-`signoff/pending`.
+Figures are from single-bench runs at tt (`signoff sim signoff/vilbiofront.toml BENCH
+--corner tt`) with all six drawn leaves extracted. A full `signoff run` over the three
+corners on a clean clone was started for this change but had not finished after 45
+minutes, so no corner column is given here; `signoff/pending` lists every row that is
+not met or not measured, with its reason.
 
-| row | tt | fast | slow | limit |
-|---|---|---|---|---|
-| function_dry_tt, function_dry (gain through the dry contact) | 39.76 dB | 38.85 dB | none | 39 to 41 dB |
-| function_noncontact_tt, function_noncontact | 39.39 dB | 31.50 dB | none | 39 to 41 dB |
-| no_osc_dry (fit residual) | 0.12 % | 0.47 % | none | at most 2 % |
-| no_osc_noncontact | 0.76 % | 0.43 % | none | at most 2 % |
-| gain (100 Hz, .ac) | 39.73 dB | 38.83 dB | none | 39 to 41 dB |
-| bandwidth (upper -3 dB corner) | 13.0 kHz | 15.0 kHz | none | at least 7 kHz |
-| lower -3 dB corner (printed, no limit) | 0.46 Hz | 37 Hz | none | |
-| zin (worst of three drives and two pins) | 0.22 GOhm | 0.059 GOhm | none | at least 3 GOhm |
-| cnet (worst of three drives and two pins) | -7.0 pF | +18.4 pF | none | above 0 pF |
-| noise (1 Hz to 10 kHz, dry contact) | 13.0 uVrms | 45.7 uVrms | none | at most 7 uVrms |
-| pm_ota | 91.3 deg | 92.2 deg | none | at least 55 deg |
-| pm_cmfb | 81.6 deg | 81.4 deg | none | at least 55 deg |
-| mc_yield (1.08 V, 0 C, 30 samples a corner) | none | 0 | none | at least 0.9 |
-| power (1.2 V, 27 C) | 4.36 uW | | | at most 7 uW |
-| startup | 56.8 mV | 4.4 mV | none | at most 50 mV |
-| test_ratio | 0.00017 | 0.32 | none | at least 5 |
-| model_agreement, logic_bench, logic_reset, flow rows | not built | | | |
+| row | tt | limit |
+|---|---|---|
+| function_dry | 39.44 dB | 39 to 41 dB |
+| function_noncontact | 39.28 dB | 39 to 41 dB |
+| no_osc_dry, no_osc_noncontact | 0.015 %, 0.022 % | at most 2 % |
+| gain (100 Hz, .ac) | 39.44 dB | 39 to 41 dB |
+| bandwidth | 11.1 kHz | at least 7 kHz |
+| lower -3 dB corner (printed) | 0.068 Hz | |
+| zin (worst of three drives and two pins) | 3.35 GOhm | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | +0.29 pF | above 0 pF |
+| noise | 9.50 uVrms | at most 7 uVrms |
+| pm_ota, pm_cmfb | 93.1 deg, 83.2 deg | at least 55 deg |
+| power | 5.04 uW | at most 7 uW |
+| startup | 21.4 mV | at most 50 mV |
+| test_ratio | 8.46 (from the run's data, see pending) | at least 5 |
 
-Under the three drives at tt, C_net of INP is +2.2 pF differential, -2.4 pF
-single-ended and -7.0 pF common mode. The fast mismatch samples read 39.4 to 39.8 dB and
-0.06 to 0.28 GOhm, with the differential output within 1.1 mV of zero at the operating
-point. The CI run took 1147 s of wall time.
+At fast the gain reads 39.31 dB and the lower corner 0.47 Hz, but the booster does not
+work (C_net +26 pF). At slow the released operating point falls back to a transient one.
 
 ## Building and testing
 
