@@ -156,3 +156,15 @@ last: DRC and LVS were clean (322 devices, 9 ports), the cell grows to 51,232 um
 and M couples 15.9 fF to each summing node beside the 1 pF of Ccm. The schematic
 itself was left at eight ports, because the channel netlist instantiates cap_in
 with eight nodes.
+
+Rebuilds drew over the old cell
+-------------------------------
+
+After a change to ``layout/cap_booster.tcl`` the cell's ports came out shorted to the
+substrate, although the same script had passed LVS an hour before.
+
+- Cause: ``mim::start`` loads the cell by name, and Magic read the ``.mag`` left in
+  ``build/layout`` by the previous build, so the new units were drawn on top of the old
+  ones.
+- Fix: the make rules remove the cell's ``.mag`` before Magic runs. The cap_booster
+  extraction then matched again (signoff extract, cap_booster).

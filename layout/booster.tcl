@@ -63,21 +63,6 @@ proc riser {device x y up} {
     return [dict replace $device pad [expr {$end - $y}]]
 }
 
-# Tracks from the top of a channel down. A number in nets is extra space.
-proc channel {top nets} {
-    set tracks {}
-    set y [expr {$top - 0.6}]
-    foreach net $nets {
-        if {[string is double $net]} {
-            set y [expr {$y - $net}]
-            continue
-        }
-        dict set tracks $net $y
-        set y [expr {$y - $mos::pitch}]
-    }
-    return $tracks
-}
-proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}
 
 # ROWS
 # The load and the servo at the top, the converter in the middle and the
@@ -90,17 +75,17 @@ set h3 [height $switch_n $acquire_n $pair_b $pair_a $sink]
 set h5 [height $tail_cascode $tail_upper]
 set h6 [height $tail_lower]
 
-set channel_0 [channel 0 {VBPBC VBPB Y}]
-set y1 [expr {[bottom $channel_0] - $h1 / 2}]
-set channel_1 [channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B SET_B}]
-set y2 [expr {[bottom $channel_1] - $h2 / 2}]
-set channel_2 [channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY}]
-set y3 [expr {[bottom $channel_2] - $h3 / 2}]
-set channel_3 [channel [expr {$y3 - $h3 / 2}] {EN SET Y SBN VSS VBNBC VBNB}]
-set y5 [expr {[bottom $channel_3] - $h5 / 2}]
-set channel_5 [channel [expr {$y5 - $h5 / 2}] {SA TA2 TB2 SBN TA1B TB1B VSS}]
-set y6 [expr {[bottom $channel_5] - $h6 / 2}]
-set channel_6 [channel [expr {$y6 - $h6 / 2}] {VBNB}]
+set channel_0 [mos::channel 0 {VBPBC VBPB Y}]
+set y1 [expr {[mos::bottom $channel_0] - $h1 / 2}]
+set channel_1 [mos::channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B SET_B}]
+set y2 [expr {[mos::bottom $channel_1] - $h2 / 2}]
+set channel_2 [mos::channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY}]
+set y3 [expr {[mos::bottom $channel_2] - $h3 / 2}]
+set channel_3 [mos::channel [expr {$y3 - $h3 / 2}] {EN SET Y SBN VSS VBNBC VBNB}]
+set y5 [expr {[mos::bottom $channel_3] - $h5 / 2}]
+set channel_5 [mos::channel [expr {$y5 - $h5 / 2}] {SA TA2 TB2 SBN TA1B TB1B VSS}]
+set y6 [expr {[mos::bottom $channel_5] - $h6 / 2}]
+set channel_6 [mos::channel [expr {$y6 - $h6 / 2}] {VBNB}]
 
 # Columns are set so that the stubs of X, G, SB and SBN from the servo row and
 # from the converter row meet on the same x.

@@ -16,28 +16,17 @@ set diode [mos::device sg13_lv_nmos 1 4 1 1]
 proc height {device} {lassign [dict get $device outline] - y1 - y2; return [expr {$y2 - $y1}]}
 proc width {device} {lassign [dict get $device outline] x1 - x2 -; return [expr {$x2 - $x1}]}
 
-# Tracks from the top of a channel down, one pitch apart.
-proc channel {top nets} {
-    set tracks {}
-    set y [expr {$top - 0.6}]
-    foreach net $nets {
-        dict set tracks $net $y
-        set y [expr {$y - $mos::pitch}]
-    }
-    return $tracks
-}
-proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}
 
 # ROWS
 # Top to bottom: loads and mirror, sense quad, tails and diode. Each channel
 # holds the tracks of the row above first and of the row below last.
-set gates_p [channel 0 {D2 D1}]
-set y_p [expr {[bottom $gates_p] - [height $loads] / 2}]
-set channel_1 [channel [expr {$y_p - [height $loads] / 2}] {VDD VCMFB D1 D2 SA SB}]
-set y_q [expr {[bottom $channel_1] - [height $quad] / 2}]
-set channel_2 [channel [expr {$y_q - [height $quad] / 2}] {OUTP VCM OUTN VBNC VCMFB}]
-set y_t [expr {[bottom $channel_2] - [height $tails] / 2}]
-set channel_3 [channel [expr {$y_t - [height $tails] / 2}] {SA VSS SB VCMFB}]
+set gates_p [mos::channel 0 {D2 D1}]
+set y_p [expr {[mos::bottom $gates_p] - [height $loads] / 2}]
+set channel_1 [mos::channel [expr {$y_p - [height $loads] / 2}] {VDD VCMFB D1 D2 SA SB}]
+set y_q [expr {[mos::bottom $channel_1] - [height $quad] / 2}]
+set channel_2 [mos::channel [expr {$y_q - [height $quad] / 2}] {OUTP VCM OUTN VBNC VCMFB}]
+set y_t [expr {[mos::bottom $channel_2] - [height $tails] / 2}]
+set channel_3 [mos::channel [expr {$y_t - [height $tails] / 2}] {SA VSS SB VCMFB}]
 
 set x_loads [expr {[width $loads] / 2}]
 set x_mirror [expr {[width $loads] + 1.0 + [width $mirror] / 2}]

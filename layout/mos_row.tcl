@@ -179,3 +179,23 @@ proc mos::bridge {left x1 right x2 y0} {
     set y [expr {$y0 + [dict get $left middle]}]
     mim::rect m1 [expr {$x1 + $r2 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + $r1 + 0.1}] [expr {$y + 0.3}]
 }
+
+# CHANNEL
+# Tracks from the top of a channel down, one pitch apart. A number in nets is
+# extra space.
+proc mos::channel {top nets} {
+    variable pitch
+    set tracks {}
+    set y [expr {$top - 0.6}]
+    foreach net $nets {
+        if {[string is double $net]} {
+            set y [expr {$y - $net}]
+            continue
+        }
+        dict set tracks $net $y
+        set y [expr {$y - $pitch}]
+    }
+    return $tracks
+}
+
+proc mos::bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}

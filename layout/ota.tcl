@@ -21,22 +21,7 @@ set tail [mos::device sg13_lv_nmos 1 4 20 0]
 proc height {device} {lassign [dict get $device outline] - y1 - y2; return [expr {$y2 - $y1}]}
 proc width {device} {lassign [dict get $device outline] x1 - x2 -; return [expr {$x2 - $x1}]}
 
-# Tracks from the top of a channel down. A number in nets is extra space.
-proc channel {top nets} {
-    set tracks {}
-    set y [expr {$top - 0.6}]
-    foreach net $nets {
-        if {[string is double $net]} {
-            set y [expr {$y - $net}]
-            continue
-        }
-        dict set tracks $net $y
-        set y [expr {$y - $mos::pitch}]
-    }
-    return $tracks
-}
-proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}
-proc below {tracks device} {return [expr {[bottom $tracks] - [height $device] / 2}]}
+proc below {tracks device} {return [expr {[mos::bottom $tracks] - [height $device] / 2}]}
 proc under {y device} {return [expr {$y - [height $device] / 2}]}
 
 # Strips and gates of a row of two-finger units: sources on every even strip.
@@ -54,19 +39,19 @@ proc fingers {pattern source drains gates} {
 # Top to bottom along the current path. Each channel holds the tracks of the
 # row above first and of the row below last, and the summing-node tracks keep
 # 3.2 um between them.
-set channel_0 [channel 0 {GPP GPN}]
+set channel_0 [mos::channel 0 {GPP GPN}]
 set y_a [below $channel_0 $pmos_pair]
-set channel_1 [channel [under $y_a $pmos_pair] {VDD DP1 DP2 OUTN OUTP}]
+set channel_1 [mos::channel [under $y_a $pmos_pair] {VDD DP1 DP2 OUTN OUTP}]
 set y_b [below $channel_1 $cascode_2]
-set channel_2 [channel [under $y_b $cascode_2] {VCP VCN}]
+set channel_2 [mos::channel [under $y_b $cascode_2] {VCP VCN}]
 set y_c [below $channel_2 $nmos_cascode]
-set channel_3 [channel [under $y_c $nmos_cascode] {OUTN OUTP DN1 DN2 TN}]
+set channel_3 [mos::channel [under $y_c $nmos_cascode] {OUTN OUTP DN1 DN2 TN}]
 set y_d1 [below $channel_3 $pair_upper]
-set channel_4 [channel [under $y_d1 $pair_upper] {INP_S 2.4 INN_S}]
+set channel_4 [mos::channel [under $y_d1 $pair_upper] {INP_S 2.4 INN_S}]
 set y_d2 [below $channel_4 $pair_lower]
-set channel_5 [channel [under $y_d2 $pair_lower] {DN1 DN2 TN VSS}]
+set channel_5 [mos::channel [under $y_d2 $pair_lower] {DN1 DN2 TN VSS}]
 set y_e [below $channel_5 $tail]
-set channel_6 [channel [under $y_e $tail] {VBNT VCMFB}]
+set channel_6 [mos::channel [under $y_e $tail] {VBNT VCMFB}]
 
 set middle [expr {[width $pair_upper] / 2}]
 # Devices beside a wide row sit between its strips, so that stubs into a shared
@@ -98,7 +83,7 @@ set five_a {{5 COP} {1 dummy}}
 set five_b {{5 CON} {1 dummy}}
 set columns [list $six_a $six_b $six_b $six_a $five_a $five_b $five_b $five_a $six_a $six_b $six_b $six_a]
 set x_array -7.345
-set y_array [expr {[bottom $channel_6] - 12.0 - 7 * $mim::pitch - $mim::plate}]
+set y_array [expr {[mos::bottom $channel_6] - 12.0 - 7 * $mim::pitch - $mim::plate}]
 mim::draw $x_array $y_array $columns {
     COP {OUTP VSS n s}
     CON {OUTN VSS n s}

@@ -36,7 +36,6 @@ proc channel {top levels} {
     }
     return $tracks
 }
-proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 0] - 0.6}]}
 
 # ROWS
 # Top row: the switch and the A end of the chain, gates down. Bottom row: sink,
@@ -44,10 +43,10 @@ proc bottom {tracks} {return [expr {[lindex [lsort -real [dict values $tracks]] 
 # and every gate meets in the channel between the rows.
 set channel_0 [channel 0 {A}]
 set h_1 [tcl::mathfunc::max [height $switch_n] [height $switch_p] [height $chain_1]]
-set y_1 [expr {[bottom $channel_0] - $h_1 / 2}]
+set y_1 [expr {[mos::bottom $channel_0] - $h_1 / 2}]
 set channel_1 [channel [expr {$y_1 - $h_1 / 2}] {{SET SET_B G} VPR}]
 set h_2 [tcl::mathfunc::max [height $sink] [height $replica] [height $chain_2]]
-set y_2 [expr {[bottom $channel_1] - $h_2 / 2}]
+set y_2 [expr {[mos::bottom $channel_1] - $h_2 / 2}]
 
 # Rings are at least 1.0 um apart. The replica's gate stub and the second gate
 # stub of the upper chain share one x, because two stubs of G closer than a

@@ -38,26 +38,17 @@ endef
 # Actives, poly, Metal1 to Metal5, MIM and TopMetal1.
 DEVICE_LAYERS := 1/0,5/0,8/0,10/0,30/0,50/0,67/0,36/0,126/0
 
-build/layout/cmfb.gds: layout/cmfb.tcl layout/mos_row.tcl layout/mim_array.tcl
-	$(call magic_cell,cmfb)
-doc/cmfb.png: build/layout/cmfb.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
+TRANSISTOR_CELLS := cmfb ota pseudo_res booster
 
-build/layout/ota.gds: layout/ota.tcl layout/mos_row.tcl layout/mim_array.tcl
-	$(call magic_cell,ota)
-doc/ota.png: build/layout/ota.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
+$(TRANSISTOR_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/mos_row.tcl layout/mim_array.tcl
+	$(call magic_cell,$*)
 
-build/layout/pseudo_res.gds: layout/pseudo_res.tcl layout/mos_row.tcl layout/mim_array.tcl
-	$(call magic_cell,pseudo_res)
-doc/pseudo_res.png: build/layout/pseudo_res.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(DEVICE_LAYERS)
-# The MIM hatch of the 264 filter units alone would take the plot past 200 kB,
-# so the booster is drawn up to Metal5.
-build/layout/booster.gds: layout/booster.tcl layout/mos_row.tcl layout/mim_array.tcl
-	$(call magic_cell,booster)
-doc/booster.png: build/layout/booster.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) 1/0,5/0,8/0,10/0,30/0,50/0,67/0
+# The MIM hatch of the booster's 200 filter units would take its plot past 200 kB,
+# so it is drawn up to Metal5.
+PLOT_LAYERS = $(DEVICE_LAYERS)
+doc/booster.png: PLOT_LAYERS = 1/0,5/0,8/0,10/0,30/0,50/0,67/0
+$(TRANSISTOR_CELLS:%=doc/%.png): doc/%.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(PLOT_LAYERS)
 
 # PLOTS
 doc/%.png: build/layout/%.gds layout/png.py
