@@ -36,9 +36,13 @@ op
 wrnodev reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
+* Newton alone decides the released point (release_op.sh). ngspice's transient
+* fallback, which opfigures.py refuses, is cut to 10 ns, because it runs again before
+* every analysis and took minutes each in runs that had no released point.
+optran 1 0 0 1n 10n 0
 op
 let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
-let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g))))
+let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.gp)), abs(v(xdut.xn) - v(xdut.gn))))
 let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
 let op_dev = max(op_dev, abs(v(xdut.a) - v(xdut.m)))
 let op_dev_mv = op_dev*1e3

@@ -7,8 +7,8 @@
 vdd vdd 0 {vdd}
 .param level_vbnb = {vdd > 1.25 ? 0.260608 : vdd < 1.15 ? 0.325471 : 0.291896}
 .param level_vbnbc = {vdd > 1.25 ? 0.416919 : vdd < 1.15 ? 0.622012 : 0.522262}
-.param level_vbpb = {vdd > 1.25 ? 0.763472 : vdd < 1.15 ? 0.53888 : 0.648435}
-.param level_vbpbc = {vdd > 1.25 ? 0.431036 : vdd < 1.15 ? 0.10185 : 0.254623}
+.param level_vbpb = {vdd > 1.25 ? 0.792069 : vdd < 1.15 ? 0.516768 : 0.654817}
+.param level_vbpbc = {vdd > 1.25 ? 0.553416 : vdd < 1.15 ? 0.129055 : 0.332433}
 vvbnb vbnb 0 {level_vbnb}
 vvbnbc vbnbc 0 {level_vbnbc}
 vvbpb vbpb 0 {level_vbpb}
@@ -19,16 +19,15 @@ xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06
 * DUT
 * Booster on. Cn is the drawn 6.76 pF of cap_booster at tt. The supply runs
 * through its own source, so that the bias copies are not counted.
-* The acquire switch is closed for the operating point, as in reset: X and G
-* are teraohm nodes, and with it open the solver fails and falls back on a
-* state with the converter collapsed.
+* G is tied to X for the operating point, as the servo pseudo-resistor's settle
+* switch ties them in reset: X and G are teraohm nodes, and with them apart the
+* solver fails and falls back on a state with the converter collapsed.
 vsupply vdd vdd_dut dc 0
-xdut x sa sb en en_b set set_b vbnb vbnbc vbpb vbpbc iref vdd_dut 0 booster
+xdut x sa sb en en_b g vbnb vbnbc vbpb vbpbc iref vdd_dut 0 booster
+vacquire g x 0
 cn sa sb 6.76p
 ven en 0 {vdd}
 ven_b en_b 0 0
-vset set 0 {vdd}
-vset_b set_b 0 0
 
 .control
 op

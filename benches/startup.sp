@@ -20,7 +20,7 @@ xdut inp inn outp outn tin iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 vil
 cload_p outp 0 2p
 cload_n outn 0 2p
 
-.save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
+.save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.gp) v(xdut.gn)
 
 .control
 * FLATTENED CAPACITORS
@@ -29,9 +29,9 @@ cload_n outn 0 2p
 listing runnable > flat.sp
 shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
 source flat.sp
-save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.xbooster_p.g) v(xdut.xbooster_n.g)
+save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.xp) v(xdut.xn) v(xdut.gp) v(xdut.gn)
 tran 5u 121m 0 5u
-let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
+let dev = max(abs(v(xdut.xp) - v(xdut.gp)), abs(v(xdut.xn) - v(xdut.gn)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
 meas tran dev_fast find dev at=120.01m
 
@@ -40,7 +40,7 @@ let vsup = vecmax(v(vdd))
 alter @vdd[pwl] = [ 0 0 1m $&vsup ]
 alter @vrst[pwl] = [ 0 0 21m 0 21.01m $&vsup ]
 tran 5u 122m 0 5u
-let dev = max(abs(v(xdut.xp) - v(xdut.xbooster_p.g)), abs(v(xdut.xn) - v(xdut.xbooster_n.g)))
+let dev = max(abs(v(xdut.xp) - v(xdut.gp)), abs(v(xdut.xn) - v(xdut.gn)))
 let dev = max(dev, abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
 meas tran dev_slow find dev at=121m
 let dev_mv = max(tran1.dev_fast, dev_slow)*1e3

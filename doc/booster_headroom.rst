@@ -65,10 +65,50 @@ booster, and the load came out at 98% of the tail at tt. Both replicas are now f
 devices in series like the booster's, and the load is 0.42 um wide against the
 replica's 0.5 um, which leaves MS about 2.7 nA at tt.
 
-- Still open: at fast the load reaches 99% of the tail, MS carries 0.4 nA, X sits at
-  1.0 V on VDD of 1.32 V and the load cascode is out of saturation, so the converter does
-  not work (C_net +26 pF, signoff sim ac, fast). X follows VDD less a thick-oxide VGS,
-  while the load window follows VDD less a thin-oxide VGS, and the two move apart at
-  fast. The load and tail replicas are fed from different mirrors of IREF, whose ratio
-  also moves by several percent. A fix needs the load's reference current taken from
-  the tail replica and a servo level that tracks the load; it is not built.
+- At fast the load reached 99% of the tail, MS carried 0.4 nA, X sat at 1.0 V on VDD
+  of 1.32 V and the load cascode was out of saturation, so the converter did not work
+  (C_net +26 pF, signoff sim ac, fast). The load replica took its 20 nA from an NMOS
+  mirror of IREF and the tail replica from a PMOS one, and the ratio of the two moved
+  by tens of percent over the corners (load over tail 0.90 at tt, 0.64 at slow, 0.99 at
+  fast, in an operating point of bias and one schematic booster).
+- Fix: the load replica now draws its current through a copy of the booster tail
+  (four 0.6/10 NMOS on VBNB under a 0.5/2 cascode on VBNBC), so load over tail is set by
+  PMOS to PMOS and NMOS to NMOS ratios alone, and the cascode diode MB6 is 8/0.5 for a
+  small VSG, which leaves that copy and the load cascode room. In the same operating
+  point load over tail reads 0.85 at tt, 0.83 at slow and 0.85 at fast, MS carries 4.1,
+  3.4 and 6.3 nA, X sits at 0.66, 0.45 and 0.88 V, and the load cascode keeps 0.23,
+  0.28 and 0.18 V. In the channel at fast C_net is +1.7 pF and the gain 39.26 dB
+  (signoff sim ac, fast).
+- Still open: at fast |Zin| is 0.17 GOhm, set by 5.4 nS of real input conductance
+  (signoff sim ac, fast). An ac run of the bias leaf and one schematic booster, with
+  the servo opened by a 1e12 H inductor from G to X, puts 2.64 nS of real admittance on
+  X at 100 Hz at fast against 0.074 nS at tt and 0.070 nS at slow. At fast the load
+  cascode MXLC has 0.183 V across it against a saturation voltage of 0.230 V and the
+  bottom load device 0.133 V against 0.173 V, so both are in triode: VDD less X leaves
+  0.44 V for the stack and its cascode. A wider cascode (0.5/4 or 1/2) with the same
+  gate bias puts the cascode deeper in triode, and a wider load replica (0.7 or 0.9 um)
+  moves X down by 40 to 55 mV at fast but raises X's conductance at tt to 0.21 to
+  0.29 nS, through the larger servo current, which would cost |Zin| at tt. X needs
+  more headroom at fast, a lower X or a load with less saturation voltage; no fix is
+  built.
+  At slow the tail cascodes of the booster have under 10 mV across them, as before.
+
+Servo resistor
+--------------
+
+The servo's integrator resistor was a plain pair of thin-oxide PMOS (MR1, MR2, 0.15/10)
+in a well of its own. In a single-device run at +/-10 mV it is 1.65 TOhm at tt, 25 to
+120 TOhm at slow and 19 GOhm at fast, so the servo's time constant with Cs moved from
+0.4 s at fast to minutes at slow, against the servo budget of the architecture (section
+"Blocks").
+
+- Change: the resistor is now a pseudo_res cell in the channel, from G to X, biased
+  from IREF like the other pseudo-resistors (about 14 TOhm at tt and 2.5 TOhm at
+  fast), and its settle switch is the servo's acquire. The booster leaf lost MR1, MR2
+  and its own acquire switch, and G became a port.
+- Result, all leaves but bias, icmfb and test_inject extracted (signoff sim ac and
+  noise): at tt |Zin| 3.41 GOhm (3.23 before), C_net +0.30 pF (+0.27), the lowest pin
+  conductance 0.18 nS (0.22) and the input noise 8.52 uVrms (9.54). At slow the
+  released operating point now converges (note "Released operating point at 0 C"):
+  gain 39.52 dB, |Zin| 3.32 GOhm, C_net +0.36 pF. At fast nothing changed (|Zin| 0.17
+  GOhm, above).

@@ -25,12 +25,11 @@ The transistor core has five rows, from the top:
      - The four load devices are one diffusion of four fingers, VDD MXL1 MXL3 MXL4 MXL2
        XL2, with the inner strips left unwired. MXLC sits beside the XL2 end.
    * - servo
-     - MPE, MS, MPQ, MR1 and MR2
-     - MR1 and MR2 are one diffusion, X MR1 R1 MR2 G, in a well and ring of their own
-       on R1. The middle strip is tied to the ring by a via.
+     - MPE, MS
+     - MS beside the Cn switch's PMOS
    * - converter
-     - MNE, MNQ, MB, MA, MYS
-     - MNQ lies under MPQ, MB and MA under the X strips of MS and MPQ, MNE under MPE.
+     - MNE, MB, MA, MYS
+     - MB and MA under the X strip of MS, MNE under MPE
    * - tail upper
      - MTAC, MTA2 and MTA4 (A), MTB4 and MTB2 (B), MTBC
      - two-finger stacks, A left and B right, with the cascodes at the outer ends
@@ -45,8 +44,13 @@ Each tail is split into an upper and a lower pair of fingers, and the two pairs 
 A and of B sit on the diagonals of the two tail rows, so both tails share one centroid
 in x and y. The load has no partner to match, so its four devices share one diffusion.
 
-X is kept within one column of the core. Its devices (MXLC, MS, MPQ, MR1, MA, MB and
-MNQ) have their X strips and gates within 19 um of each other, X runs in the two
+The servo's pseudo-resistor and its settle switch (the acquire) are no longer in this
+cell: they are a pseudo_res cell in the channel, from G to X, so G is a port (note
+"Booster headroom at X", section "Servo resistor"). MR1, MR2, MPQ and MNQ and the R1
+well were taken out of the rows, and the rows closed up.
+
+X is kept within one column of the core. Its devices (MXLC, MS, MA and MB) have their
+X strips and gates within 19 um of each other, X runs in the two
 channels around the servo row only, and a short Metal4 strap joins the two. G has its
 own strap to the right of X, from those two channels up to the G bus of the array.
 The G and X tracks keep an extra pitch between them. The switching nets stay clear
@@ -54,8 +58,6 @@ of G:
 
 - the Cn switch MNE/MPE sits at the left end, so that EN, EN_B, SB and SBN end
   before the first G stub,
-- the gates of MPQ and MNQ leave on the side away from their G strips, so that SET and
-  SET_B have tracks of one stub each and share no channel run with G,
 - the G bus runs between the array and the load row, whose nets (VBPB, VBPBC, VDD)
   are quiet.
 
@@ -65,9 +67,8 @@ strap. The array's bottom plates and its VDD bus are on VDD, and its top plates 
 so G faces VDD plates and the dummies rather than the substrate.
 
 Some devices needed generator settings of their own. The narrow long devices (MXLC,
-MR1/MR2, MA) and the acquire switches get a gate contact and gate via of half the gate
-length, because the full-length ones come within 0.18 um of their widened strip
-contacts (M1.b). The acquire switches also get the poly contact 0.1 um further out.
+MA) get a gate contact and gate via of half the gate length, because the full-length
+ones come within 0.18 um of their widened strip contacts (M1.b).
 The 0.13 um Cn switches get no gate via from the generator, and a Metal1 riser takes
 each gate to a via 0.45 um out. Strips of devices narrower than 0.5 um get a Metal1
 patch (M1.d), and unwired inner strips a Metal2 patch (M2.d).
@@ -77,30 +78,29 @@ patch (M1.d), and unwired inner strips a Metal2 patch (M2.d).
 
    * - port
      - layer and place
-   * - X, SA
-     - Metal4, top of their straps in the core
+   * - X, SA, G
+     - Metal4, top of their straps in the core (G's strap reaches up to the G bus)
    * - VDD
      - Metal4 bus below the array, left end
    * - VSS, VBNB
      - Metal4 spines, left edge
-   * - SB, EN, EN_B, SET, SET_B, VBNBC, VBPB, VBPBC, VBNY
+   * - SB, EN, EN_B, VBNBC, VBPB, VBPBC, VBNY
      - Metal3, left end of their tracks
 
 Results
 -------
 
 ``signoff run signoff/booster.toml`` passes: DRC in the kit's KLayout deck, LVS, and
-the row on the extracted block. The block measures 119.3 x 277.6 um (33,118 um2), of
-which the array takes 220 um of the height, and signoff gives 688 fF of extracted
-wiring capacitance in all.
+the row on the extracted block. The block measures 119.3 x 276.0 um (32,927 um2), of
+which the array takes 220 um of the height.
 
 The bench ``benches/booster.sp`` holds the bias nets at the levels of the bias leaf at
-each corner, read from the reset operating point of ``signoff sim
-signoff/vilbiofront.toml ac`` at tt, slow and fast, with a copy of the bias diode MR0
-at 100 nA for VBNY. Cn is an ideal 6.76 pF. The operating point is taken with the
-acquire switch closed, as during reset. With it open, ngspice's gmin and source
-stepping both fail on the teraohm nodes and it settles on a collapsed state (X at
-0.05 V).
+each corner, read from an operating point of the bias leaf with one booster at tt, slow
+and fast after the load reference was taken from the tail copy (note "Booster headroom
+at X"), with a copy of the bias diode MR0 at 100 nA for VBNY. Cn is an ideal 6.76 pF.
+G is tied to X by a 0 V source, as the servo pseudo-resistor's settle switch ties them
+during reset. With them apart, ngspice's gmin and source stepping fail on the teraohm
+nodes and it settles on a collapsed state.
 
 The row asks for at most 350 nA a booster, half of the 0.7 uA that the budget gives
 both boosters at tt.
@@ -114,29 +114,24 @@ both boosters at tt.
      - fast
    * - supply current
      - 132.8 nA
-     - 101.0 nA
+     - 101.1 nA
      - 174.4 nA
    * - X
-     - 0.672 V
-     - 0.422 V
-     - 1.006 V
+     - 0.655 V
+     - 0.450 V
+     - 0.879 V
    * - SA
      - 0.406 V
      - 0.211 V
-     - 0.614 V
+     - 0.612 V
    * - SB
-     - 0.470 V
-     - 0.197 V
-     - 0.822 V
+     - 0.455 V
+     - 0.221 V
+     - 0.715 V
 
-The schematic gives the same figures to within 0.1 mV (``signoff sim
-signoff/booster.toml servo --schematic`` at each corner), as the extraction adds
-capacitance only. They also equal the reset operating point of the channel at each
-corner.
-
-Note that X sits at 1.006 V at fast, where the schematic's note asks for X below about
-0.7 V to keep the load cascode out of triode. The row does not judge X, and the layout
-does not move it.
+X sits at 0.879 V at fast, where the load cascode and the bottom load device are in
+triode (note "Booster headroom at X"). The row does not judge X, and the layout does
+not move it.
 
 Wiring capacitance
 ------------------
@@ -148,21 +143,20 @@ Wiring capacitance
      - total
      - largest parts
    * - X
-     - 15.2 fF
-     - VSS 6.9, G 3.1, R1 2.7, VDD 2.0
+     - 8.5 fF
+     - VSS 5.1, VDD 1.8, G 1.1
    * - G
-     - 309.8 fF
-     - VDD 195.9, VSS 107.0, X 3.1, R1 2.8
+     - 300.1 fF
+     - VDD 195.7, VSS 102.5, X 1.1, VBPB 0.5
    * - SA
-     - 3.6 fF
-     - VSS 2.1, TA2 0.6, VBNB 0.4
+     - 3.5 fF
+     - VSS 2.0, TA2 0.6, VBNB 0.4
    * - SB
      - 4.2 fF
      - SBN 3.2, VSS 0.7, VDD 0.3
 
-The figures leave out the MIM units themselves. Magic counts each gate as poly over
-its well, so the 2.7 fF from X and 2.8 fF from G to R1 are the gates of MR1 and MR2
-over the R1 well. The 3.1 fF between X and G come on top of Cz (15 fF). Most of G's
-capacitance is the array's top-plate wiring over the VDD plates and the grounded
-dummies, beside the 20 pF of CS. SB couples to nothing but SBN, the other side of
-its own switch.
+The figures leave out the MIM units themselves; they are summed from the capacitors
+of ``build/extracted/booster.spice`` by net pair. The 1.1 fF between X and G come on
+top of Cz (15 fF). Most of G's capacitance is the array's top-plate wiring over the VDD
+plates and the grounded dummies, beside the 20 pF of CS. SB couples to nothing but SBN,
+the other side of its own switch.

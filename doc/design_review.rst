@@ -24,17 +24,18 @@ First round
      - high
      - NMOS gates are the summing nodes and take the output common mode through Rf
      - ``mc`` prints the operating-point differential output (vod_mv) of every sample
-       at 1.08 V and 0 C: within 1.1 mV of zero over the 30 fast samples (signoff run,
-       fast). At tt and slow no sample reaches an operating point (R15). With 1 mV in
+       at 1.08 V and 0 C: within 7.7 mV of zero over the 29 fast samples that converge
+       and the 2 tt ones (signoff run). The other samples reach no
+       operating point (R12). With 1 mV in
        series with one NMOS gate the differential output moves from -0.26 mV to
        +0.68 mV at tt (make review), so the DC loop is closed.
    * - R2
      - the X servo's inductive reactance over-cancels and makes C_net negative
      - high
      - servo budget for range, reactance, damping and acquire; a line of the C_net table
-     - ``ac`` prints C_net of INP under differential drive at 1, 10, 100 and 1000 Hz:
-       +33.4, +4.7, +2.2 and +2.2 pF at tt (signoff run, tt). No negative dip from the
-       servo. The common-mode C_net is -7.0 pF (R8).
+     - ``ac`` prints C_net of INP under differential drive at 1, 10 and 1000 Hz:
+       +23.4, +0.75 and +0.57 pF at tt with the servo's pseudo-resistor cell, and +0.35 pF
+       at 100 Hz (signoff sim ac, tt). No negative dip from the servo.
    * - R3
      - negative pin conductance gives a floating pin a right-half-plane pole
      - high
@@ -48,15 +49,15 @@ First round
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
      - pseudo-resistors sized at fast, noise lines per device
-     - ``noise`` prints 13.0 uVrms at tt and 45.7 uVrms at fast (signoff run), and
-       writes each device's share. The booster's load and tail flicker dominates (note
-       "Booster current-source noise through the dry contact").
+     - ``noise`` prints 8.52 uVrms at tt, 7.30 at slow and 6.42 at fast (signoff run),
+       and writes each device's share. The booster's load and tail flicker and the OTA
+       pair dominate (note "Booster current-source noise through the dry contact").
    * - R5
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high
      - settle switches under RST_N, servo acquire, figure taken 100 ms after release
-     - ``startup`` reads 56.8 mV at tt and 4.4 mV at fast against 50 mV, and stops at
-       slow (signoff run)
+     - ``startup`` reads 21.3 mV at tt and 27.3 mV at fast against 50 mV, and stops
+       at slow 6.5 us into the run (signoff run)
    * - R6
      - gain margin at fast with Cf coupling
      - medium
@@ -85,8 +86,8 @@ Review of the first cut
      - high
      - input common-mode loop (``icmfb``) through Ccm on both summing nodes
      - built: ``icmfb`` senses the OTA tail node and drives both summing nodes through
-       Ccm of 1 pF a side (note "Input common-mode loop"). At tt C_net is +0.29 to
-       +0.33 pF under all three drives with every leaf but bias, icmfb and test_inject
+       Ccm of 1 pF a side (note "Input common-mode loop"). At tt C_net is +0.30 to
+       +0.35 pF under the three drives with every leaf but bias, icmfb and test_inject
        extracted (signoff sim ac, tt). At fast the booster fails for another reason
        (note "Booster headroom at X").
    * - R9
@@ -100,27 +101,32 @@ Review of the first cut
      - the servo rings with almost no damping
      - high
      - PI servo with a flat g of up to 40 pS
-     - in part. Cz from X to the servo node gives a flat g of about 100 pS at X, which
-       tracks G0 through a capacitor ratio, and Cs is 20 pF (note "Booster headroom at
-       X"). g comes from G0, not from a picoampere-biased transconductance, and its
-       damping figure is not measured: the 5 s ``kick`` run is not built.
+     - in part. Cz from X to the servo node gives a flat g of about 80 pS at X at tt,
+       which tracks G0 through a capacitor ratio, and Cs is 20 pF. The integrator's
+       resistor is now a current-biased pseudo_res cell (note "Booster headroom at X",
+       section "Servo resistor"). g comes from G0, not from a picoampere-biased
+       transconductance, and its damping is not measured: the 5 s ``kick`` run is not
+       built.
    * - R11
      - no operating point with RST_N released
      - high
      - found to be numerical: the kit capacitor's 55 mOhm series resistor hides the
        teraohm nodes' conductance below double precision (note "Operating point with
        RST_N released"). The benches release a listing seeded from the reset solution.
-     - ``ac``, ``noise``, ``stab`` and ``mc`` print from .ac and .noise at tt and fast.
-       At slow the reset operating point fails (R12).
+     - ``ac``, ``noise`` and ``stab`` print from .ac and .noise at every corner
+       (signoff run). ``mc`` does so in 29 of 30 fast samples and 2 of 30 tt samples at
+       1.08 V and 0 C (R12).
    * - R12
      - no transient runs at the slow corner
      - high
      - bias replicas that fit at slow (note "Bias reservations", second attempt)
-     - in part. The reset operating point at slow now converges from a solution at
-       27 C (warm_start.sh), and with one of the drawn OTA, CMFB or pseudo-resistor
-       left as schematic the released one does too (signoff sim ac, slow: gain about
-       39.5 dB). With all of them extracted the released operating point at slow
-       still falls back to a transient operating point.
+     - in part. The reset operating point at slow converges from a solution at 27 C
+       (warm_start.sh), and since the servo's resistor is a pseudo_res cell the released
+       one does too with every leaf extracted (note "Released operating point at 0 C";
+       signoff run, slow: gain 39.52 dB). The transients run at slow except
+       ``startup``, which stops at 6.5 us, and ``testmode``, which stops at 0.433 s. In
+       the mismatch run at 1.08 V and 0 C the operating points fail in 28 of 30 tt and
+       all 30 slow samples.
    * - R13
      - thick-oxide devices depart from the specification's device list
      - medium
@@ -140,8 +146,8 @@ Review of the first cut
      - budget both sides with VGS at both extremes; cascode gates from replicas
      - done for the OTA: no top tail, a wide NMOS pair and cascode gates from VCM
        replicas (note "Bias reservations"); ``ac`` prints every stack device's Vds
-       from node voltages, 170 to 306 mV at tt (signoff sim ac, tt). The booster's X
-       window is not met at fast.
+       from node voltages, 170 to 306 mV at tt (signoff sim ac, tt). The booster's load
+       and its cascode are in triode at fast (note "Booster headroom at X").
    * - R16
      - a DC sweep's solution does not reach .ac and .noise
      - high
@@ -162,16 +168,16 @@ Review of the first cut
      - high
      - ``icmfb`` replaces the hold; all three drives are judged
      - ``icmfb`` replaces the hold; ``ac`` judges zin_min_gohm and cnet_min_pf on the
-       worst of the three drives and both pins: 3.35 GOhm and +0.29 pF at tt (signoff
-       sim ac, tt).
+       worst of the three drives and both pins: 3.41 GOhm and +0.30 pF at tt, 3.32 GOhm
+       and +0.36 pF at slow (signoff run).
    * - R19
      - the servo was sized at tt only
      - high
      - g from a picoampere-biased transconductance, tau/G0 met at fast
-     - in part. The pseudo-resistors are biased from a current (note "Pseudo-resistor")
-       and vary about 6 times from
-       slow to fast, but the servo's own pair is still the plain one, so tau/G0 at fast
-       is not met, and ``kick`` at fast and slow is not built.
+     - in part. Every pseudo-resistor, the servo's included, is biased from a current
+       (note "Pseudo-resistor") and varies about 6 times from slow to fast. tau/G0 at
+       fast is about 3.8e8 s/S (tau near 50 s, G0 near 130 nS) against 3.2e9, so it is
+       not met, and ``kick`` at fast and slow is not built.
    * - R20
      - leakage, not the pseudo-resistors, sets the teraohm nodes' DC
      - high
@@ -231,5 +237,6 @@ Second round
        triode, in the loop deck of the note "Bias reservations".
    * - 6
      - the servo's resonance limit with a floating pin needs a time constant of hours
-     - held, still open and listed (R10, R19). The servo time constant is about 8.5 s
-       at tt.
+     - held, still open and listed (R10, R19). With the pseudo_res cell the servo's
+       time constant is about 280 s at tt and 50 s at fast (Cs times the cell's
+       resistance); the floating-pin decay is not measured.

@@ -18,10 +18,7 @@ set load [mos::device sg13_lv_pmos 0.42 10 4 1]
 set load_cascode [mos::device sg13_lv_pmos 0.15 10 1 1 polycov 50 viagate 50]
 set switch_p [mos::device sg13_lv_pmos 0.5 0.13 1 1 viagate 0 set_y_to_guard 0.8]
 set servo [mos::device sg13_hv_pmos 5 5 1 1]
-set acquire_p [mos::device sg13_hv_pmos 0.3 0.45 1 1 polycov 50 viagate 50 gate_to_polycont 0.32]
-set pseudo [mos::device sg13_lv_pmos 0.15 10 2 1 polycov 50 viagate 50]
 set switch_n [mos::device sg13_lv_nmos 0.5 0.13 1 0 viagate 0 set_y_to_guard 0.8]
-set acquire_n [mos::device sg13_hv_nmos 0.3 0.45 1 0 polycov 50 viagate 50 gate_to_polycont 0.32]
 set pair_b [mos::device sg13_lv_nmos 2 2 1 1]
 set pair_a [mos::device sg13_lv_nmos 0.2 10 1 0 polycov 50 viagate 50]
 set sink [mos::device sg13_lv_nmos 0.6 4 1 1]
@@ -70,18 +67,18 @@ proc riser {device x y up} {
 # of the row below last. X and G run only in the two channels around the servo
 # row, with a spare pitch between them.
 set h1 [height $diode $load $load_cascode]
-set h2 [height $switch_p $servo $acquire_p $pseudo]
-set h3 [height $switch_n $acquire_n $pair_b $pair_a $sink]
+set h2 [height $switch_p $servo]
+set h3 [height $switch_n $pair_b $pair_a $sink]
 set h5 [height $tail_cascode $tail_upper]
 set h6 [height $tail_lower]
 
 set channel_0 [mos::channel 0 {VBPBC VBPB Y}]
 set y1 [expr {[mos::bottom $channel_0] - $h1 / 2}]
-set channel_1 [mos::channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B SET_B}]
+set channel_1 [mos::channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B}]
 set y2 [expr {[mos::bottom $channel_1] - $h2 / 2}]
 set channel_2 [mos::channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY}]
 set y3 [expr {[mos::bottom $channel_2] - $h3 / 2}]
-set channel_3 [mos::channel [expr {$y3 - $h3 / 2}] {EN SET Y SBN VSS VBNBC VBNB}]
+set channel_3 [mos::channel [expr {$y3 - $h3 / 2}] {EN Y SBN VSS VBNBC VBNB}]
 set y5 [expr {[mos::bottom $channel_3] - $h5 / 2}]
 set channel_5 [mos::channel [expr {$y5 - $h5 / 2}] {SA TA2 TB2 SBN TA1B TB1B VSS}]
 set y6 [expr {[mos::bottom $channel_5] - $h6 / 2}]
@@ -91,9 +88,6 @@ set channel_6 [mos::channel [expr {$y6 - $h6 / 2}] {VBNB}]
 # from the converter row meet on the same x.
 set x_switch 1.2
 set x_servo 7.92
-set x_acquire 15.085
-set x_pseudo 29.69
-set x_acquire_n 5.335
 set x_pair_b 10.61
 set x_pair_a 20.72
 set x_sink 31.57
@@ -115,11 +109,8 @@ mos::row $load $x_load $y1 {XL2 {} {} {} VDD} {VBPB VBPB VBPB VBPB} $channel_1 $
 
 mos::row $switch_p $x_switch $y2 {SB SBN} {EN_B} $channel_2 $channel_1 1
 mos::row $servo $x_servo $y2 {VDD X} {G} $channel_2 $channel_1
-mos::row $acquire_p $x_acquire $y2 {G X} {SET_B} $channel_2 $channel_1 1
-mos::row $pseudo $x_pseudo $y2 {X {} G} {X G} $channel_2 $channel_1
 
 mos::row $switch_n $x_switch $y3 {SB SBN} {EN} $channel_2 $channel_3 1
-mos::row $acquire_n $x_acquire_n $y3 {G X} {SET} $channel_2 $channel_3 1
 mos::row $pair_b $x_pair_b $y3 {Y SBN} {X} $channel_3 $channel_2
 mos::row $pair_a $x_pair_a $y3 {X SA} {Y} $channel_2 $channel_3
 mos::row $sink $x_sink $y3 {Y VSS} {VBNY} $channel_3 $channel_2
@@ -132,20 +123,9 @@ mos::row $tail_lower $x_tails $y6 {TB1B {} VSS {} TA1B} {VBNB VBNB VBNB VBNB} $c
 
 widen $load_cascode $x_load_cascode $y1 1 {X XL2}
 widen $load $x_load $y1 1 {XL2 {} {} {} VDD}
-widen $acquire_p $x_acquire $y2 1 {G X}
-widen $pseudo $x_pseudo $y2 1 {X {} G}
-widen $acquire_n $x_acquire_n $y3 0 {G X}
 widen $pair_a $x_pair_a $y3 0 {X SA}
 foreach x [list $x_upper_a $x_upper_b] {widen $tail_upper $x $y5 1 {A {} B}}
 widen $tail_lower $x_tails $y6 0 {A {} B {} C}
-
-# PSEUDO-RESISTOR WELL
-# MR1 and MR2 sit in a well of their own on R1. Their middle strip drops onto
-# the ring below it through a Metal2 stub and a via.
-lassign [dict get $pseudo ring] - ring_bottom - -
-set y_ring [expr {$y2 + $ring_bottom}]
-mim::rect m2 [expr {$x_pseudo - 0.15}] [expr {$y2 + [dict get $pseudo middle]}] [expr {$x_pseudo + 0.15}] [expr {$y_ring - 0.15}]
-mim::rect via1 [expr {$x_pseudo - 0.15}] [expr {$y_ring - 0.15}] [expr {$x_pseudo + 0.15}] [expr {$y_ring + 0.15}]
 
 # FILTER ARRAY
 # CS is ten columns of twenty units above the core, both plates leaving at the
@@ -157,10 +137,6 @@ set y_array [expr {8.0 + $mim::plate}]
 mim::draw $x_array $y_array $columns {CS {G VDD s s}} {n {} s {{VDD m4} {G m5}}} {n w s w} {G}
 set y_vdd_bus [expr {$y_array - $mim::plate - 2.0}]
 set y_g_bus [expr {$y_array - $mim::plate - 6.0}]
-
-# G is no port, but its label names the net in the extraction.
-box values [mim::um -6.5] [mim::um [expr {$y_g_bus - 1.0}]] [mim::um -4.5] [mim::um [expr {$y_g_bus + 1.0}]]
-label G c m5
 
 # SPINES
 # X, SA and G get short straps beside their devices instead of spines at the
@@ -175,8 +151,7 @@ mim::rect via4 [expr {$x_g - 0.3}] [expr {$y_g_bus - 0.7}] [expr {$x_g + 0.3}] [
 
 # CZ
 # Cz sits over the load cascode, whose well is on VDD, with its bottom plate
-# tabbed to the X strap and its top plate to the G strap. It is kept off the
-# pseudo-resistor, whose well is R1.
+# tabbed to the X strap and its top plate to the G strap.
 set x_zero [expr {($x_x + $x_g) / 2}]
 box values [mim::um $x_zero] [mim::um $y1] [mim::um $x_zero] [mim::um $y1]
 getcell $zero child 0 0
@@ -190,16 +165,13 @@ lappend mos::span(X) $y1
 lappend mos::span(G) $y1
 
 # RINGS
-# The pseudo-resistor ring is R1 and joins no other ring.
 mos::tie VDD $diode $x_diode $y1 -1.0
 mos::bridge $diode $x_diode $load_cascode $x_load_cascode $y1
 mos::bridge $load_cascode $x_load_cascode $load $x_load $y1
 mos::tie VDD $switch_p $x_switch $y2 -1.0
 mos::bridge $switch_p $x_switch $servo $x_servo $y2
-mos::bridge $servo $x_servo $acquire_p $x_acquire $y2
 mos::tie VSS $switch_n $x_switch $y3 -2.2
-mos::bridge $switch_n $x_switch $acquire_n $x_acquire_n $y3
-mos::bridge $acquire_n $x_acquire_n $pair_b $x_pair_b $y3
+mos::bridge $switch_n $x_switch $pair_b $x_pair_b $y3
 mos::bridge $pair_b $x_pair_b $pair_a $x_pair_a $y3
 mos::bridge $pair_a $x_pair_a $sink $x_sink $y3
 mos::tie VSS $tail_cascode $x_cascode_a $y5 -2.2
@@ -211,7 +183,7 @@ mos::wire $spines
 
 # PINS
 # The array labels VDD on its bus.
-foreach net {X SA SB EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC VBNY VSS} {mos::pin $net $spines}
+foreach net {X SA SB EN EN_B G VBNB VBNBC VBPB VBPBC VBNY VSS} {mos::pin $net $spines}
 
 select top cell
 lassign [box size] width height

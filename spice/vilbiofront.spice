@@ -30,9 +30,14 @@ xrp_p INP VPIN SET SET_B VPR VSS pseudo_res
 xrp_n INN VPIN SET SET_B VPR VSS pseudo_res
 
 * BOOSTERS
+* Each servo's integrator resistor runs from the servo gate G (A, the quiet side) to X
+* (B, which the servo device drives and which supplies the cell's bias current). Its
+* settle switch is the servo acquire.
+xrs_p GP XP SET SET_B VPR VSS pseudo_res
+xrs_n GN XN SET SET_B VPR VSS pseudo_res
 xcap_booster INP INN XP XN SAP SBP SAN SBN cap_booster
-xbooster_p XP SAP SBP EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
-xbooster_n XN SAN SBN EN EN_B SET SET_B VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
+xbooster_p XP SAP SBP EN EN_B GP VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
+xbooster_n XN SAN SBN EN EN_B GN VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
 
 * TEST INJECTION
 xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject

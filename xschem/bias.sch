@@ -354,21 +354,24 @@ C {devices/lab_pin.sym} 4120 560 0 1 {name=l368 lab=VSS}
 T {w=0.6u l=10u ng=1} 4200 530 0 0 0.25 0.25 {layer=13}
 T {tail replica, bottom device} 4200 544 0 0 0.25 0.25 {}
 T {BOOSTER LOAD GATES} 4440 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 4520 200 0 0 {name=MB5 model=sg13_lv_nmos w=0.2u l=4u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
+C {symbols/nmos.sym} 4520 200 0 0 {name=MB5 model=sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 4540 170 0 1 {name=l129 lab=VBPBC}
-C {devices/lab_pin.sym} 4500 200 0 0 {name=l130 lab=IREF}
-C {devices/lab_pin.sym} 4540 230 0 0 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 4500 200 0 0 {name=l130 lab=VBNBC}
+C {devices/lab_pin.sym} 4540 230 0 0 {name=l131 lab=L4}
 C {devices/lab_pin.sym} 4540 200 0 1 {name=l132 lab=VSS}
-T {w=0.2u l=4u ng=1} 4620 170 0 0 0.25 0.25 {layer=13}
-T {20 nA, 1/5 of the NMOS unit} 4620 184 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 320 0 0 {name=MB6 model=sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+T {w=0.5u l=2u ng=1} 4620 170 0 0 0.25 0.25 {layer=13}
+T {copy of the booster tail cascode: the load replica
+carries the tail current, so load over tail is set
+by PMOS to PMOS and NMOS to NMOS ratios alone} 4620 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4520 320 0 0 {name=MB6 model=sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 C {devices/lab_pin.sym} 4540 350 0 0 {name=l133 lab=VBPBC}
 C {devices/lab_pin.sym} 4500 320 0 0 {name=l134 lab=VBPBC}
 C {devices/lab_pin.sym} 4540 290 0 1 {name=l135 lab=VBPB}
 C {devices/lab_pin.sym} 4540 320 0 1 {name=l136 lab=VDD}
-T {w=2u l=2u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
-T {cascode replica, wide so MB5 keeps 0.12 V at
-slow} 4620 304 0 0 0.25 0.25 {}
+T {w=8u l=0.5u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
+T {cascode gate, wide and short for a small VSG: it
+leaves the load cascode 0.18 V and the tail copy
+below it room at fast and slow} 4620 304 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=B2C}
 C {devices/lab_pin.sym} 4500 440 0 0 {name=l370 lab=VBPB}
@@ -411,6 +414,34 @@ C {devices/lab_pin.sym} 5540 590 0 0 {name=l379 lab=B2C}
 C {devices/lab_pin.sym} 5540 560 0 1 {name=l380 lab=VDD}
 T {w=0.5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
 T {series} 5620 544 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6020 200 0 0 {name=ML4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6040 170 0 1 {name=l900 lab=L4}
+C {devices/lab_pin.sym} 6000 200 0 0 {name=l901 lab=VBNB}
+C {devices/lab_pin.sym} 6040 230 0 0 {name=l902 lab=L3}
+C {devices/lab_pin.sym} 6040 200 0 1 {name=l903 lab=VSS}
+T {w=0.6u l=10u ng=1} 6120 170 0 0 0.25 0.25 {layer=13}
+T {tail copy, four in series like the booster tails} 6120 184 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6020 320 0 0 {name=ML3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6040 290 0 1 {name=l904 lab=L3}
+C {devices/lab_pin.sym} 6000 320 0 0 {name=l905 lab=VBNB}
+C {devices/lab_pin.sym} 6040 350 0 0 {name=l906 lab=L2}
+C {devices/lab_pin.sym} 6040 320 0 1 {name=l907 lab=VSS}
+T {w=0.6u l=10u ng=1} 6120 290 0 0 0.25 0.25 {layer=13}
+T {series} 6120 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6020 440 0 0 {name=ML2 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6040 410 0 1 {name=l908 lab=L2}
+C {devices/lab_pin.sym} 6000 440 0 0 {name=l909 lab=VBNB}
+C {devices/lab_pin.sym} 6040 470 0 0 {name=l910 lab=L1}
+C {devices/lab_pin.sym} 6040 440 0 1 {name=l911 lab=VSS}
+T {w=0.6u l=10u ng=1} 6120 410 0 0 0.25 0.25 {layer=13}
+T {series} 6120 424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 6020 560 0 0 {name=ML1 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 6040 530 0 1 {name=l912 lab=L1}
+C {devices/lab_pin.sym} 6000 560 0 0 {name=l913 lab=VBNB}
+C {devices/lab_pin.sym} 6040 590 0 0 {name=l914 lab=VSS}
+C {devices/lab_pin.sym} 6040 560 0 1 {name=l915 lab=VSS}
+T {w=0.6u l=10u ng=1} 6120 530 0 0 0.25 0.25 {layer=13}
+T {series, bottom device} 6120 544 0 0 0.25 0.25 {}
 C {symbols/pmos_hv.sym} 8080 320 0 0 {name=MPR1 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 8100 290 0 1 {name=l353 lab=VDD}
 C {devices/lab_pin.sym} 8060 320 0 0 {name=l354 lab=VBP}

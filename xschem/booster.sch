@@ -10,8 +10,7 @@ C {devices/iopin.sym} 0 120 0 0 {name=p2 lab=SA}
 C {devices/iopin.sym} 0 160 0 0 {name=p3 lab=SB}
 C {devices/iopin.sym} 0 200 0 0 {name=p4 lab=EN}
 C {devices/iopin.sym} 0 240 0 0 {name=p5 lab=EN_B}
-C {devices/iopin.sym} 0 280 0 0 {name=p6 lab=SET}
-C {devices/iopin.sym} 0 320 0 0 {name=p7 lab=SET_B}
+C {devices/iopin.sym} 0 280 0 0 {name=p6 lab=G}
 C {devices/iopin.sym} 0 360 0 0 {name=p8 lab=VBNB}
 C {devices/iopin.sym} 0 400 0 0 {name=p9 lab=VBNBC}
 C {devices/iopin.sym} 0 440 0 0 {name=p10 lab=VBPB}
@@ -28,7 +27,7 @@ C {devices/lab_pin.sym} 200 220 0 0 {name=l182 lab=VBPB}
 C {devices/lab_pin.sym} 240 250 0 0 {name=l183 lab=XL1}
 C {devices/lab_pin.sym} 240 220 0 1 {name=l184 lab=VDD}
 T {w=0.42u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
-T {strong inversion, 22 nA, four in series for flicker area} 320 204 0 0 0.25 0.25 {}
+T {strong inversion, 24 nA, four in series for flicker area} 320 204 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l185 lab=XL1C}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l186 lab=VBPB}
@@ -133,50 +132,22 @@ C {devices/lab_pin.sym} 2960 320 0 1 {name=l60 lab=VDD}
 T {w=0.5u l=0.13u ng=1} 3040 290 0 0 0.25 0.25 {layer=13}
 T {completes the gate} 3040 304 0 0 0.25 0.25 {}
 T {SERVO
-At DC the servo device is a diode from VDD to X, so X settles one Vsg below VDD. Cz gives the
-integrator its proportional path, a flat damping conductance g = G0 Cz/(Cs + Cz).} 3300 80 0 0 0.35 0.35 {layer=4}
+The servo pseudo-resistor from X to G is a pseudo_res cell in the channel, current-biased from
+IREF so that it keeps about 14 TOhm at tt and 2.5 TOhm at fast; its settle switch is the acquire.
+At DC the servo device is then a diode from VDD to X, so X settles one Vsg below VDD. Cz gives
+the integrator its proportional path, a flat damping conductance g = G0 Cz/(Cs + Cz).} 3300 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos_hv.sym} 3380 220 0 0 {name=MS model=sg13_hv_pmos w=5u l=5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 3400 250 0 0 {name=l61 lab=X}
 C {devices/lab_pin.sym} 3360 220 0 0 {name=l62 lab=G}
 C {devices/lab_pin.sym} 3400 190 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 3400 220 0 1 {name=l64 lab=VDD}
 T {w=5u l=5u ng=1} 3480 190 0 0 0.25 0.25 {layer=13}
-T {thick oxide: no gate current into the filter; about 2 nA, X near 0.68 V at tt} 3480 204 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3380 340 0 0 {name=MR1 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3400 370 0 0 {name=l65 lab=R1}
-C {devices/lab_pin.sym} 3360 340 0 0 {name=l66 lab=X}
-C {devices/lab_pin.sym} 3400 310 0 1 {name=l67 lab=X}
-C {devices/lab_pin.sym} 3400 340 0 1 {name=l68 lab=R1}
-T {w=0.15u l=10u ng=1} 3480 310 0 0 0.25 0.25 {layer=13}
-T {servo pseudo-resistor pair, about 1.7e12 Ohm at
-tt} 3480 324 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3380 460 0 0 {name=MR2 model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
-C {devices/lab_pin.sym} 3400 430 0 0 {name=l902 lab=G}
-C {devices/lab_pin.sym} 3360 460 0 0 {name=l903 lab=G}
-C {devices/lab_pin.sym} 3400 490 0 0 {name=l904 lab=R1}
-C {devices/lab_pin.sym} 3400 460 0 1 {name=l905 lab=R1}
-T {w=0.15u l=10u ng=1} 3480 430 0 0 0.25 0.25 {layer=13}
-T {mirror of MR1} 3480 444 0 0 0.25 0.25 {}
+T {thick oxide: no gate current into the filter; about 4 nA, X near 0.66 V at tt} 3480 204 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3380 580 0 0 {name=CS[199:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
 C {devices/lab_pin.sym} 3380 550 0 0 {name=l73 lab=G}
 C {devices/lab_pin.sym} 3380 610 0 0 {name=l74 lab=VDD}
 T {200 x w=8.11u l=8.11u} 3480 550 0 0 0.25 0.25 {layer=13}
-T {Cs 20 pF, tau near 34 s at tt} 3480 564 0 0 0.25 0.25 {}
-T {ACQUIRE SWITCH} 5840 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos_hv.sym} 5920 200 0 0 {name=MNQ model=sg13_hv_nmos w=0.3u l=0.45u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 5940 170 0 1 {name=l173 lab=X}
-C {devices/lab_pin.sym} 5900 200 0 0 {name=l174 lab=SET}
-C {devices/lab_pin.sym} 5940 230 0 0 {name=l175 lab=G}
-C {devices/lab_pin.sym} 5940 200 0 1 {name=l176 lab=VSS}
-T {w=0.3u l=0.45u ng=1} 6020 170 0 0 0.25 0.25 {layer=13}
-T {thick oxide: no overlap leakage into the filter} 6020 184 0 0 0.25 0.25 {}
-C {symbols/pmos_hv.sym} 5920 320 0 0 {name=MPQ model=sg13_hv_pmos w=0.3u l=0.45u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 5940 350 0 0 {name=l177 lab=X}
-C {devices/lab_pin.sym} 5900 320 0 0 {name=l178 lab=SET_B}
-C {devices/lab_pin.sym} 5940 290 0 1 {name=l179 lab=G}
-C {devices/lab_pin.sym} 5940 320 0 1 {name=l180 lab=VDD}
-T {w=0.3u l=0.45u ng=1} 6020 290 0 0 0.25 0.25 {layer=13}
-T {completes the gate near 0.75 V} 6020 304 0 0 0.25 0.25 {}
+T {Cs 20 pF: tau near 280 s at tt and 50 s at fast with the pseudo_res cell} 3480 564 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 6440 170 0 0 {name=l189 lab=XL1}
 C {devices/lab_pin.sym} 6400 200 0 0 {name=l190 lab=VBPB}

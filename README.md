@@ -30,38 +30,46 @@ configurations, and run extracted in every channel bench. `bias`, `icmfb` and
 `test_inject` stay schematic with estimated wire loads between the leaves. An input
 common-mode loop (`icmfb`) makes the summing nodes a virtual ground for common mode too,
 so the pins' net capacitance is the same under differential, common-mode and
-single-ended drive. At tt the channel meets its gain, Zin, C_net, stability, function,
-start-up, test-ratio and power rows. The fast corner loses the booster, because X leaves
-its window there, and the slow corner has no released operating point with every leaf
-extracted. Noise misses at every corner. The design notes in `doc/` give the causes and
-each attempt.
+single-ended drive. Each booster servo's integrator resistor is a current-biased
+pseudo-resistor in the channel, and the booster's load reference is drawn through a
+copy of its tail, so that load over tail holds over the corners.
+
+At tt and slow the channel meets its gain, bandwidth, Zin, C_net, stability, function
+and start-up rows, and power at tt. At fast the booster's load is in triode, so Zin and
+the non-contact gain miss there. Noise misses at tt and slow. The test mode stops at tt
+and slow and misses at fast, the slow start-up run stops, and most mismatch samples at
+0 C have no operating point. The design notes in `doc/` give the causes and each
+attempt.
 
 ## Results
 
-Figures are from single-bench runs at tt (`signoff sim signoff/vilbiofront.toml BENCH
---corner tt`) with all six drawn leaves extracted. A full `signoff run` over the three
-corners on a clean clone was started for this change but had not finished after 45
-minutes, so no corner column is given here; `signoff/pending` lists every row that is
-not met or not measured, with its reason.
+Figures are from one `signoff run signoff/vilbiofront.toml` over the three corners on
+the tree of this change, all six drawn leaves extracted. Three edits to the bench
+scripts were made while that run went on; they only shorten runs whose operating point
+fails (an iteration limit of 500 for the reset and released points, gmin stepping
+without Newton for the 27 C solve, a 10 ns transient fallback). A single `ac` run at tt
+after them reads 39.44 dB, 3.41 GOhm and +0.30 pF, as in the table. CI prints the same
+run again. `signoff/pending` lists every row that is not met or not measured, with its
+reason.
 
-| row | tt | limit |
-|---|---|---|
-| function_dry | 39.44 dB | 39 to 41 dB |
-| function_noncontact | 39.28 dB | 39 to 41 dB |
-| no_osc_dry, no_osc_noncontact | 0.015 %, 0.022 % | at most 2 % |
-| gain (100 Hz, .ac) | 39.44 dB | 39 to 41 dB |
-| bandwidth | 11.1 kHz | at least 7 kHz |
-| lower -3 dB corner (printed) | 0.068 Hz | |
-| zin (worst of three drives and two pins) | 3.35 GOhm | at least 3 GOhm |
-| cnet (worst of three drives and two pins) | +0.29 pF | above 0 pF |
-| noise | 9.50 uVrms | at most 7 uVrms |
-| pm_ota, pm_cmfb | 93.1 deg, 83.2 deg | at least 55 deg |
-| power | 5.04 uW | at most 7 uW |
-| startup | 21.4 mV | at most 50 mV |
-| test_ratio | 8.46 (from the run's data, see pending) | at least 5 |
-
-At fast the gain reads 39.31 dB and the lower corner 0.47 Hz, but the booster does not
-work (C_net +26 pF). At slow the released operating point falls back to a transient one.
+| row | tt | slow | fast | limit |
+|---|---|---|---|---|
+| function_dry | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
+| function_noncontact | 39.28 dB | 39.33 dB | 37.27 dB (miss) | 39 to 41 dB |
+| no_osc_dry | 0.018 % | 0.033 % | 0.063 % | at most 2 % |
+| no_osc_noncontact | 0.010 % | 0.012 % | 0.041 % | at most 2 % |
+| gain (100 Hz, .ac) | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
+| bandwidth | 11.1 kHz | 9.96 kHz | 11.6 kHz | at least 7 kHz |
+| lower -3 dB corner (printed) | 0.069 Hz | 0.065 Hz | 0.45 Hz | |
+| zin (worst of three drives and two pins) | 3.41 GOhm | 3.32 GOhm | 0.17 GOhm (miss) | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | +0.30 pF | +0.36 pF | +3.46 pF | above 0 pF |
+| noise | 8.52 uVrms (miss) | 7.30 uVrms (miss) | 6.42 uVrms | at most 7 uVrms |
+| pm_ota | 93.1 deg | 92.6 deg | 94.2 deg | at least 55 deg |
+| pm_cmfb | 83.3 deg | 82.7 deg | 82.8 deg | at least 55 deg |
+| power | 5.04 uW | | | at most 7 uW (tt) |
+| startup | 21.3 mV | stops at 6.5 us | 27.3 mV | at most 50 mV |
+| test_ratio | stops at 0.330 s | stops at 0.433 s | 1.29 (miss) | at least 5 |
+| mc_yield (1.08 V, 0 C) | 2 of 30 converge, both pass | none converge | 29 of 30 converge, all pass | 27 of 30 |
 
 ## Building and testing
 
@@ -91,8 +99,8 @@ On a fresh machine:
   `.op` and drifted by about 0.1 pA a unit in `.tran`. The resistor is 55 mOhm against a
   unit's 160 kOhm reactance at 10 MHz.
 - The operating-point benches take the reset solution from a first solve at 27 C
-  (`benches/warm_start.sh`) and accept a released operating point reached by a gmin
-  stepping that completes; a transient operating point is refused.
+  (`benches/warm_start.sh`). The released operating point is Newton's from the reset
+  solution at the default tolerances; a transient operating point is refused.
 
 ## Layout of the sources
 
