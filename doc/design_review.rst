@@ -114,8 +114,8 @@ Review of the first cut
        teraohm nodes' conductance below double precision (note "Operating point with
        RST_N released"). The benches release a listing seeded from the reset solution.
      - ``ac``, ``noise`` and ``stab`` print from .ac and .noise at every corner
-       (signoff run). ``mc`` does so in 29 of 30 fast samples and 2 of 30 tt samples at
-       1.08 V and 0 C (R12).
+       (signoff run). ``mc`` does so in 29 of 30 fast samples and 1 or 2 of 30 tt samples
+       at 1.08 V and 0 C, in two runs (R12).
    * - R12
      - no transient runs at the slow corner
      - high
@@ -125,8 +125,8 @@ Review of the first cut
        one does too with every leaf extracted (note "Released operating point at 0 C";
        signoff run, slow: gain 39.52 dB). The transients run at slow except
        ``startup``, which stops at 6.5 us, and ``testmode``, which stops at 0.433 s. In
-       the mismatch run at 1.08 V and 0 C the operating points fail in 28 of 30 tt and
-       all 30 slow samples.
+       the mismatch run at 1.08 V and 0 C the operating points fail in 28 or 29 of 30 tt
+       and all 30 slow samples.
    * - R13
      - thick-oxide devices depart from the specification's device list
      - medium

@@ -43,14 +43,17 @@ attempt.
 
 ## Results
 
-Figures are from one `signoff run signoff/vilbiofront.toml` over the three corners on
-the tree of this change, all six drawn leaves extracted. Three edits to the bench
-scripts were made while that run went on; they only shorten runs whose operating point
-fails (an iteration limit of 500 for the reset and released points, gmin stepping
-without Newton for the 27 C solve, a 10 ns transient fallback). A single `ac` run at tt
-after them reads 39.44 dB, 3.41 GOhm and +0.30 pF, as in the table. CI prints the same
-run again. `signoff/pending` lists every row that is not met or not measured, with its
-reason.
+Figures are from the CI run (`.ci/run`) on a clean clone of commit 005fd1c, which
+ran `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn
+leaves extracted and ended SIGNOFF OPEN with the planted fault caught. An earlier
+`signoff run` of this tree, before three edits that only shorten runs whose operating
+point fails, gave the same figures to within 0.04 kHz and 0.01 GOhm, with one more tt
+mismatch sample converging. `signoff/pending` lists every row that is not met or not
+measured, with its reason.
+
+That CI run took 74 minutes against the specification's aim of 30, most of it in the
+mismatch samples at 0 C whose operating point fails (about 5 to 8 minutes each on a
+loaded machine). The work to shorten them is not finished.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -59,9 +62,9 @@ reason.
 | no_osc_dry | 0.018 % | 0.033 % | 0.063 % | at most 2 % |
 | no_osc_noncontact | 0.010 % | 0.012 % | 0.041 % | at most 2 % |
 | gain (100 Hz, .ac) | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
-| bandwidth | 11.1 kHz | 9.96 kHz | 11.6 kHz | at least 7 kHz |
+| bandwidth | 11.1 kHz | 10.0 kHz | 11.6 kHz | at least 7 kHz |
 | lower -3 dB corner (printed) | 0.069 Hz | 0.065 Hz | 0.45 Hz | |
-| zin (worst of three drives and two pins) | 3.41 GOhm | 3.32 GOhm | 0.17 GOhm (miss) | at least 3 GOhm |
+| zin (worst of three drives and two pins) | 3.41 GOhm | 3.33 GOhm | 0.17 GOhm (miss) | at least 3 GOhm |
 | cnet (worst of three drives and two pins) | +0.30 pF | +0.36 pF | +3.46 pF | above 0 pF |
 | noise | 8.52 uVrms (miss) | 7.30 uVrms (miss) | 6.42 uVrms | at most 7 uVrms |
 | pm_ota | 93.1 deg | 92.6 deg | 94.2 deg | at least 55 deg |
@@ -69,7 +72,7 @@ reason.
 | power | 5.04 uW | | | at most 7 uW (tt) |
 | startup | 21.3 mV | stops at 6.5 us | 27.3 mV | at most 50 mV |
 | test_ratio | stops at 0.330 s | stops at 0.433 s | 1.29 (miss) | at least 5 |
-| mc_yield (1.08 V, 0 C) | 2 of 30 converge, both pass | none converge | 29 of 30 converge, all pass | 27 of 30 |
+| mc_yield (1.08 V, 0 C) | 1 of 30 converges and passes | none converge | 29 of 30 converge, all pass | 27 of 30 |
 
 ## Building and testing
 
