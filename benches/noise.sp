@@ -35,9 +35,7 @@ op
 wrnodev reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
-* Newton alone decides the released point (release_op.sh). ngspice's transient
-* fallback, which opfigures.py refuses, is cut to 10 ns, because it runs again before
-* every analysis and took minutes each in runs that had no released point.
+* Newton only; fallback cut to 10 ns (release_op.sh)
 optran 1 0 0 1n 10n 0
 op
 let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))

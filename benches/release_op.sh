@@ -23,19 +23,17 @@ grep '^\.ic ' reset_op.txt \
     | sed 's/^\.ic /.nodeset /' > reset_op.inc
 
 # RELEASE
-# flat.sp is the deck as flatten_caps.sh left it, with RST_N low. The released
-# operating point is Newton's from the reset solution, at the deck's tolerances.
-# Where that fails, gmin and source stepping are not tried: in the runs of the
-# design note "Released operating point at 0 C" they ended on a state with both
-# outputs at VSS, which a 300 s transient from the reset solution did not reach.
-# opfigures.py rejects the transient fallback that follows. Where Newton converges it
-# takes 15 to 68 iterations (fast, tt, slow), so its limit here is 500 instead of the
-# sign-off options' 5000, and a run that has no released point fails in seconds.
+# flat.sp is the deck as flatten_caps.sh left it, with RST_N low.
+# Newton only. The decks' optran turns off gmin and source stepping, which ended on
+# a false state with both outputs at VSS (design note "Released operating point at
+# 0 C"), and cuts the transient fallback, which opfigures.py refuses and ngspice
+# repeats before every analysis, to 10 ns. At most 500 iterations (15 to 68 where
+# Newton converges).
 grep -q '^\.temp ' released.sp || fail "no .temp line in flat.sp"
 sed -i \
     -e "s/^vrst rst_d 0 .*/vrst rst_d 0 $supply/" \
     -e '/^\.end$/i .include reset_op.inc' \
-    -e '/^\.end$/i .option gminsteps=0 srcsteps=0 itl1=500' \
+    -e '/^\.end$/i .option itl1=500' \
     released.sp
 
 echo "released operating point: RST_N at $supply V, $(grep -c '' reset_op.inc) nodesets"

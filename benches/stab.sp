@@ -74,9 +74,7 @@ op
 wrnodev reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
-* Newton alone decides the released point (release_op.sh). ngspice's transient
-* fallback, which opfigures.py refuses, is cut to 10 ns, because it runs again before
-* every analysis and took minutes each in runs that had no released point.
+* Newton only; fallback cut to 10 ns (release_op.sh)
 optran 1 0 0 1n 10n 0
 op
 let op_dev = max(abs(v(xloop.inp_s) - v(loop_outn)), abs(v(xloop.inn_s) - v(loop_outp)))

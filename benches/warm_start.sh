@@ -15,9 +15,7 @@ grep -q '^\.temp ' flat.sp || fail "no .temp line in flat.sp"
 case $mode in
 warm)
     rm -f reset.sp
-    # From scratch Newton did not converge on this circuit in any run read, even at
-    # 27 C, and gmin stepping did, so the warm solve goes straight to gmin stepping
-    # (noopiter); that halved its time in a run at slow.
+    # Newton from scratch never converged here; straight to gmin stepping.
     sed -e 's/^\.temp .*/.temp 27/' -e '/^\.end$/i .option noopiter' flat.sp > warm.sp
     echo "warm_start: warm.sp at 27 C"
     ;;
@@ -27,9 +25,7 @@ seed)
     grep '^\.ic ' warm_op.txt \
         | grep -v -e '(vdd)' -e '_d)' -e '\.1) ' \
         | sed 's/^\.ic /.nodeset /' > warm_op.inc
-    # Newton from the warm solution converged in 13 iterations at tt and 17 at fast,
-    # and at slow gmin stepping found the same solution with a limit of 500 as with the
-    # sign-off options' 5000, so a reset point that cannot converge fails sooner.
+    # 13 to 17 iterations where Newton converges; same slow solution at 500 as 5000.
     sed -e '/^\.end$/i .include warm_op.inc' -e '/^\.end$/i .option itl1=500' flat.sp > reset.sp
     echo "warm_start: reset.sp, $(grep -c '' warm_op.inc) nodesets from 27 C"
     ;;

@@ -62,12 +62,16 @@ First round
      - gain margin at fast with Cf coupling
      - medium
      - drawn Cf trimmed by extraction, shielded summing node
-     - comes with the layout (extracted ``ac`` and ``tran`` at fast)
+     - every leaf but bias, icmfb and test_inject extracted: gain 39.26 dB in ``ac``
+       and 39.26 dB dry-contact in ``tran`` at fast, bandwidth 11.6 kHz, the OTA's
+       phase margin 94.2 deg (CI run)
    * - R7
      - capacitor corners and extraction move C_net
      - medium
      - Cb bottom plate on the pin, non-scaling terms in the C_net table
-     - comes with the layout (extracted ``ac`` at slow and fast)
+     - extracted ``ac``: C_net +0.30, +0.36 and +3.46 pF at tt, slow and fast, the
+       worst of three drives and both pins (CI run). The C_net table of terms is not
+       kept up to date; fast is set by the booster's load in triode (R15).
 
 Review of the first cut
 -----------------------
@@ -185,8 +189,8 @@ Review of the first cut
      - the offsets that the finding read from a DC sweep came from points that had not
        converged. Single-device runs give 0.06 to 0.12 fA at tt and up to 6 fA at fast
        on these nodes. The released operating point puts every teraohm node within
-       7.4 mV of its reference at tt and 0.25 mV at fast, which is the solver's tolerance
-       at tt rather than a leak (signoff run, tt and fast). With the pseudo-resistor's
+       2.8 mV of its reference at tt, 1.0 mV at slow and 2.6 mV at fast (``ac``, CI
+       run). With the pseudo-resistor's
        settle switch reworked for R21, its leakage over the pair's conductance gives at
        most 0.07 mV at fast, 0.38 mV at tt and 4.8 mV at slow, where the pair is 136 TOhm
        (settle_switch.sh, each corner).

@@ -30,9 +30,7 @@ xrp_p INP VPIN SET SET_B VPR VSS pseudo_res
 xrp_n INN VPIN SET SET_B VPR VSS pseudo_res
 
 * BOOSTERS
-* Each servo's integrator resistor runs from the servo gate G (A, the quiet side) to X
-* (B, which the servo device drives and which supplies the cell's bias current). Its
-* settle switch is the servo acquire.
+* Servo resistors: A on G (quiet), B on X, which supplies the cell's bias current.
 xrs_p GP XP SET SET_B VPR VSS pseudo_res
 xrs_n GN XN SET SET_B VPR VSS pseudo_res
 xcap_booster INP INN XP XN SAP SBP SAN SBN cap_booster

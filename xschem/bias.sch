@@ -360,18 +360,15 @@ C {devices/lab_pin.sym} 4500 200 0 0 {name=l130 lab=VBNBC}
 C {devices/lab_pin.sym} 4540 230 0 0 {name=l131 lab=L4}
 C {devices/lab_pin.sym} 4540 200 0 1 {name=l132 lab=VSS}
 T {w=0.5u l=2u ng=1} 4620 170 0 0 0.25 0.25 {layer=13}
-T {copy of the booster tail cascode: the load replica
-carries the tail current, so load over tail is set
-by PMOS to PMOS and NMOS to NMOS ratios alone} 4620 184 0 0 0.25 0.25 {}
+T {tail copy cascode: load replica carries the tail
+current, so load/tail holds over corners} 4620 184 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 4520 320 0 0 {name=MB6 model=sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 C {devices/lab_pin.sym} 4540 350 0 0 {name=l133 lab=VBPBC}
 C {devices/lab_pin.sym} 4500 320 0 0 {name=l134 lab=VBPBC}
 C {devices/lab_pin.sym} 4540 290 0 1 {name=l135 lab=VBPB}
 C {devices/lab_pin.sym} 4540 320 0 1 {name=l136 lab=VDD}
 T {w=8u l=0.5u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
-T {cascode gate, wide and short for a small VSG: it
-leaves the load cascode 0.18 V and the tail copy
-below it room at fast and slow} 4620 304 0 0 0.25 0.25 {}
+T {small VSG: headroom for load cascode and tail copy} 4620 304 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=B2C}
 C {devices/lab_pin.sym} 4500 440 0 0 {name=l370 lab=VBPB}

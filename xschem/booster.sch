@@ -132,10 +132,8 @@ C {devices/lab_pin.sym} 2960 320 0 1 {name=l60 lab=VDD}
 T {w=0.5u l=0.13u ng=1} 3040 290 0 0 0.25 0.25 {layer=13}
 T {completes the gate} 3040 304 0 0 0.25 0.25 {}
 T {SERVO
-The servo pseudo-resistor from X to G is a pseudo_res cell in the channel, current-biased from
-IREF so that it keeps about 14 TOhm at tt and 2.5 TOhm at fast; its settle switch is the acquire.
-At DC the servo device is then a diode from VDD to X, so X settles one Vsg below VDD. Cz gives
-the integrator its proportional path, a flat damping conductance g = G0 Cz/(Cs + Cz).} 3300 80 0 0 0.35 0.35 {layer=4}
+Integrator resistor G to X: pseudo_res cell in the channel (acquire = its switch).
+X settles one Vsg of MS below VDD. Cz: flat damping g = G0 Cz/(Cs + Cz).} 3300 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos_hv.sym} 3380 220 0 0 {name=MS model=sg13_hv_pmos w=5u l=5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 3400 250 0 0 {name=l61 lab=X}
 C {devices/lab_pin.sym} 3360 220 0 0 {name=l62 lab=G}
@@ -147,7 +145,7 @@ C {sg13g2_pr/cap_cmim.sym} 3380 580 0 0 {name=CS[199:0] model=cap_cmim w=8.11e-0
 C {devices/lab_pin.sym} 3380 550 0 0 {name=l73 lab=G}
 C {devices/lab_pin.sym} 3380 610 0 0 {name=l74 lab=VDD}
 T {200 x w=8.11u l=8.11u} 3480 550 0 0 0.25 0.25 {layer=13}
-T {Cs 20 pF: tau near 280 s at tt and 50 s at fast with the pseudo_res cell} 3480 564 0 0 0.25 0.25 {}
+T {Cs 20 pF, tau about 280 s tt, 50 s fast} 3480 564 0 0 0.25 0.25 {}
 C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
 C {devices/lab_pin.sym} 6440 170 0 0 {name=l189 lab=XL1}
 C {devices/lab_pin.sym} 6400 200 0 0 {name=l190 lab=VBPB}
