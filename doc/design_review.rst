@@ -162,10 +162,11 @@ Review of the first cut
      - high
      - TIN phase-locked to CLK, released at a zero crossing, booster-on output below
        50 mV
-     - in part. TIN is phase-locked to CLK and 0.6 mV, which puts the booster-on
-       output near 41 mV peak (69 mV at 1 mV, signoff sim testmode, tt). The
-       clamp does not yet close the settle switches, and the worst-phase run is not
-       built.
+     - in part. TIN is phase-locked to CLK and 0.6 mV, which put the booster-on
+       output near 41 mV peak before the servo change (69 mV at 1 mV, signoff sim
+       testmode, tt). With the servo's pseudo_res cell the tt and slow runs stop at
+       0.330 s and 0.433 s, and fast reads a ratio of 1.29 (CI run). The clamp does not
+       yet close the settle switches, and the worst-phase run is not built.
    * - R18
      - the summing-node hold was stability-critical, and the single-ended figures
        eased a row
@@ -202,8 +203,8 @@ Review of the first cut
        body effect. At slow R_on is 3.3 MOhm at 0.6 V (2.5 GOhm before), 21.6 MOhm at
        0.4 V and 93 MOhm at worst in the unused gap near 0.46 V, so R_on C is at most
        0.11 ms on every node at its own voltage (settle_switch.sh, slow). The booster's
-       acquire gate and the hold switches are not changed. The channel at slow still has
-       no reset operating point.
+       hold switches are not changed; the booster's acquire is now the pseudo_res
+       cell's own switch.
 
 Second round
 ------------
