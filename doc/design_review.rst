@@ -202,9 +202,9 @@ Review of the first cut
      - pseudo-resistor switch: MPS at 0.6/0.45 um in its own well on B, which removes its
        body effect. At slow R_on is 3.3 MOhm at 0.6 V (2.5 GOhm before), 21.6 MOhm at
        0.4 V and 93 MOhm at worst in the unused gap near 0.46 V, so R_on C is at most
-       0.11 ms on every node at its own voltage (settle_switch.sh, slow). The booster's
-       hold switches are not changed; the booster's acquire is now the pseudo_res
-       cell's own switch.
+       0.11 ms on every node at its own voltage (settle_switch.sh, slow). The hold switches
+       are not changed; the booster's acquire is now the pseudo_res cell's own
+       switch.
 
 Second round
 ------------
