@@ -35,9 +35,16 @@ op
 wrnodev reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
-* Newton only; fallback cut to 10 ns (release_op.sh)
-optran 1 0 0 1n 10n 0
+* Newton only: no gmin or source stepping and no transient fallback. When Newton
+* fails the run ends here, since every later analysis would retry it.
+optran 1 0 0 0 10n 0
 op
+let op_points = 0
+let op_points = length(v(outp))
+if op_points = 0
+  echo "release: Newton found no operating point; the run ends here"
+  quit 1
+end
 let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
 let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.gp)), abs(v(xdut.xn) - v(xdut.gn))))
 let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))

@@ -24,11 +24,11 @@ grep '^\.ic ' reset_op.txt \
 
 # RELEASE
 # flat.sp is the deck as flatten_caps.sh left it, with RST_N low.
-# Newton only. The decks' optran turns off gmin and source stepping, which ended on
-# a false state with both outputs at VSS (design note "Released operating point at
-# 0 C"), and cuts the transient fallback, which opfigures.py refuses and ngspice
-# repeats before every analysis, to 10 ns. At most 500 iterations (15 to 68 where
-# Newton converges).
+# Newton only, at most 500 iterations: 15 to 68 at tt, slow and fast, and more than
+# 200 in some fast mismatch samples. The decks' optran turns off gmin and source
+# stepping, which ended on a false state with both outputs at VSS (design note
+# "Released operating point at 0 C"), and the transient fallback, which is no
+# operating point; a deck whose Newton fails ends there.
 grep -q '^\.temp ' released.sp || fail "no .temp line in flat.sp"
 sed -i \
     -e "s/^vrst rst_d 0 .*/vrst rst_d 0 $supply/" \

@@ -40,11 +40,19 @@ First round
      - negative pin conductance gives a floating pin a right-half-plane pole
      - high
      - rule reversed in the second review (R9): r above R_amp
-     - ``ac`` prints the minimum of Re{Y_pin} from 0.1 Hz to 10 MHz: -2.0 nS at tt
-       (signoff run, tt). The ``kick`` bench (a 10 mV step into the floating INP in
-       test mode) stops with
-       "timestep too small" 16 us after the test state is entered at tt (make review),
-       and ``testmode`` runs the output between the rails.
+     - ``ac`` prints the minimum of Re{Y_pin} from 0.1 Hz to 10 MHz: -75.6 nS at tt,
+       -69.1 at slow and -75.7 at fast (signoff sim ac, three corners). At tt it is
+       negative from 200 Hz to 14 kHz, lowest at 6.3 kHz, while the pin's capacitance
+       stays positive at every frequency, +0.35 pF at 100 Hz and +4.6 pF at 10 kHz (an
+       ac run of that bench's released circuit). The ``kick`` bench (a 10 mV step on
+       TIN, which moves the floating INP by 4.7 mV through Cinj, INN held, booster on)
+       drives the outputs to the rail within 0.1 ms at tt. With the OTA saturated, INP
+       keeps rising after the step (2.2 mV more in 0.3 ms), and the run stops with "timestep too
+       small" 0.52 ms after the step (signoff sim kick, tt, and a hand run of its
+       listing to 30.6 ms). The booster-off run of the same bench completes. So in
+       large signal, with the summing nodes off virtual ground, the booster
+       over-cancels the floating pin. This is not mended; ``testmode`` also stops at a
+       state change at tt and slow.
    * - R4
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
@@ -93,7 +101,9 @@ Review of the first cut
        Ccm of 1 pF a side (note "Input common-mode loop"). At tt C_net is +0.30 to
        +0.35 pF under the three drives with every leaf but bias, icmfb and test_inject
        extracted (signoff sim ac, tt). At fast the booster fails for another reason
-       (note "Booster headroom at X").
+       (note "Booster headroom at X"). ``stab`` breaks the loop at M by double
+       injection: 89.0 deg of phase margin at 13.4 kHz at tt, 89.0 deg at 13.6 and
+       13.5 kHz at slow and fast (signoff sim stab, three corners).
    * - R9
      - the pin stability rule of R3 was reversed
      - high
@@ -130,7 +140,9 @@ Review of the first cut
        signoff run, slow: gain 39.52 dB). The transients run at slow except
        ``startup``, which stops at 6.5 us, and ``testmode``, which stops at 0.433 s. In
        the mismatch run at 1.08 V and 0 C the operating points fail in 28 or 29 of 30 tt
-       and all 30 slow samples.
+       and all 30 slow samples; Newton gives NaN in the first iterations there, cause
+       not found (note "Released operating point at 0 C", section "Mismatch samples at
+       0 C"). A failing sample now ends at its released operating point.
    * - R13
      - thick-oxide devices depart from the specification's device list
      - medium

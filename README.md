@@ -103,7 +103,8 @@ On a fresh machine:
   unit's 160 kOhm reactance at 10 MHz.
 - The operating-point benches take the reset solution from a first solve at 27 C
   (`benches/warm_start.sh`). The released operating point is Newton's from the reset
-  solution at the default tolerances; a transient operating point is refused.
+  solution at the default tolerances; a transient operating point is refused, and a
+  deck whose released Newton fails ends there.
 
 ## Layout of the sources
 
