@@ -89,9 +89,44 @@ replica's 0.5 um, which leaves MS about 2.7 nA at tt.
   gate bias puts the cascode deeper in triode, and a wider load replica (0.7 or 0.9 um)
   moves X down by 40 to 55 mV at fast but raises X's conductance at tt to 0.21 to
   0.29 nS, through the larger servo current, which would cost |Zin| at tt. X needs
-  more headroom at fast, a lower X or a load with less saturation voltage; no fix is
-  built.
+  more headroom at fast, a lower X or a load with less saturation voltage. The load
+  with less saturation voltage is built in section "Load in weak inversion".
   At slow the tail cascodes of the booster have under 10 mV across them, as before.
+
+Load in weak inversion
+----------------------
+
+The X load was four 0.42/10 um PMOS in series under a 0.15/10 um cascode: a W/L of
+0.01 at about 20 nA, in moderate to strong inversion, with saturation voltages of
+0.17 V (stack) and 0.23 V (cascode) at fast, more than the 0.44 V that VDD less X
+leaves there.
+
+- Change: the four load devices are 4.5/10 um and the cascode 2.5/10 um, so that both
+  run in weak inversion; the load replica in ``bias`` is four 5/10 um devices. The
+  cascode is 17 times the W/L of the old one, so its VSG drops by about nUT ln 17 and
+  the headroom moves from the stack to the cascode, which needed it.
+- First cut with the load at 4.2 um (load over tail 0.84, as before), every leaf but
+  bias, icmfb and test_inject extracted (signoff sim ac, three corners): |Zin| 3.34,
+  3.47 and 2.21 GOhm at tt, slow and fast (was 3.41, 3.32 and 0.17), C_net +0.31,
+  +0.36 and +0.39 pF (was +3.46 at fast), the lowest pin conductance 0.19, 0.10 and
+  0.37 nS (was 5.4 nS at fast). The same run on the schematics gives C_net -0.45 pF
+  at tt both before and after the change, so C_net did not move and Cn keeps its 80
+  units.
+- At fast the pin conductance that is left is mostly the servo's flat g, which is G0
+  times Cz/(Cs + Cz), and G0 follows the servo device's current, 15% of the tail.
+  The load is now 4.5 um, load over tail 0.9, so the servo device carries 10%:
+  |Zin| 4.06, 3.78 and 2.77 GOhm, C_net +0.30, +0.35 and +0.40 pF, pin conductance
+  0.10, 0.03 and 0.25 nS (signoff sim ac, three corners). Fast still misses 3 GOhm by
+  0.23 GOhm. A higher ratio would eat the margin that keeps the servo device's current
+  positive against the mismatch of the load and tail stacks (about 1% and 3% a sigma
+  from their areas), so it was not taken.
+- Other rows with the 4.5 um load: the non-contact gain at fast is 39.08 dB (was
+  37.27), the dry 39.27 dB, residuals 0.06% and 0.01% (signoff sim tran, fast); the
+  input noise is 7.66, 6.68 and 9.50 uVrms at tt, slow and fast (was 8.52, 7.30 and
+  6.42), because the booster now works at fast and adds its own noise there (signoff
+  sim noise, three corners).
+- The booster layout is redrawn by its script with the new sizes, DRC and LVS clean,
+  33,404 um2 (signoff run signoff/booster.toml).
 
 Servo resistor
 --------------

@@ -14,8 +14,8 @@ units microns
 # of half the gate length, because the full one comes within 0.18 um of their
 # widened strip contacts (M1.b).
 set diode [mos::device sg13_lv_pmos 0.5 6 1 1]
-set load [mos::device sg13_lv_pmos 0.42 10 4 1]
-set load_cascode [mos::device sg13_lv_pmos 0.15 10 1 1 polycov 50 viagate 50]
+set load [mos::device sg13_lv_pmos 4.5 10 4 1]
+set load_cascode [mos::device sg13_lv_pmos 2.5 10 1 1]
 set switch_p [mos::device sg13_lv_pmos 0.5 0.13 1 1 viagate 0 set_y_to_guard 0.8]
 set servo [mos::device sg13_hv_pmos 5 5 1 1]
 set switch_n [mos::device sg13_lv_nmos 0.5 0.13 1 0 viagate 0 set_y_to_guard 0.8]

@@ -369,19 +369,19 @@ C {devices/lab_pin.sym} 4540 290 0 1 {name=l135 lab=VBPB}
 C {devices/lab_pin.sym} 4540 320 0 1 {name=l136 lab=VDD}
 T {w=8u l=0.5u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
 T {small VSG: headroom for load cascode and tail copy} 4620 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=B2C}
 C {devices/lab_pin.sym} 4500 440 0 0 {name=l370 lab=VBPB}
 C {devices/lab_pin.sym} 4540 470 0 0 {name=l371 lab=VBPB}
 C {devices/lab_pin.sym} 4540 440 0 1 {name=l372 lab=VDD}
-T {w=0.5u l=10u ng=1} 4620 410 0 0 0.25 0.25 {layer=13}
+T {w=5u l=10u ng=1} 4620 410 0 0 0.25 0.25 {layer=13}
 T {load replica, four in series like the booster X load} 4620 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 560 0 0 {name=MB8 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {symbols/pmos.sym} 4520 560 0 0 {name=MB8 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 4540 530 0 0 {name=l381 lab=VDD}
 C {devices/lab_pin.sym} 4500 560 0 0 {name=l382 lab=VBPB}
 C {devices/lab_pin.sym} 4540 590 0 0 {name=l383 lab=B2}
 C {devices/lab_pin.sym} 4540 560 0 1 {name=l384 lab=VDD}
-T {w=0.5u l=10u ng=1} 4620 530 0 0 0.25 0.25 {layer=13}
+T {w=5u l=10u ng=1} 4620 530 0 0 0.25 0.25 {layer=13}
 T {load replica, top device} 4620 544 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 5020 200 0 0 {name=MB9 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 5040 170 0 1 {name=l357 lab=B1B}
@@ -397,19 +397,19 @@ C {devices/lab_pin.sym} 5040 350 0 0 {name=l363 lab=B1B}
 C {devices/lab_pin.sym} 5040 320 0 1 {name=l364 lab=VSS}
 T {w=0.6u l=10u ng=1} 5120 290 0 0 0.25 0.25 {layer=13}
 T {series} 5120 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 5520 440 0 0 {name=MB11 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {symbols/pmos.sym} 5520 440 0 0 {name=MB11 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 5540 410 0 0 {name=l373 lab=B2}
 C {devices/lab_pin.sym} 5500 440 0 0 {name=l374 lab=VBPB}
 C {devices/lab_pin.sym} 5540 470 0 0 {name=l375 lab=B2B}
 C {devices/lab_pin.sym} 5540 440 0 1 {name=l376 lab=VDD}
-T {w=0.5u l=10u ng=1} 5620 410 0 0 0.25 0.25 {layer=13}
+T {w=5u l=10u ng=1} 5620 410 0 0 0.25 0.25 {layer=13}
 T {series} 5620 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 5520 560 0 0 {name=MB12 model=sg13_lv_pmos w=0.5u l=10u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {symbols/pmos.sym} 5520 560 0 0 {name=MB12 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
 C {devices/lab_pin.sym} 5540 530 0 0 {name=l377 lab=B2B}
 C {devices/lab_pin.sym} 5500 560 0 0 {name=l378 lab=VBPB}
 C {devices/lab_pin.sym} 5540 590 0 0 {name=l379 lab=B2C}
 C {devices/lab_pin.sym} 5540 560 0 1 {name=l380 lab=VDD}
-T {w=0.5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
+T {w=5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
 T {series} 5620 544 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 6020 200 0 0 {name=ML4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 6040 170 0 1 {name=l900 lab=L4}

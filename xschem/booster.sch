@@ -21,27 +21,27 @@ C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=VSS}
 T {X LOAD
 The load is about 90% of the tail, so the servo always sources the rest and X keeps its sign of
 control. Its cascode source sits near VBPB, so X must stay below about 0.7 V.} 140 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
+C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=4.5u l=10u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
 C {devices/lab_pin.sym} 240 190 0 0 {name=l181 lab=VDD}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l182 lab=VBPB}
 C {devices/lab_pin.sym} 240 250 0 0 {name=l183 lab=XL1}
 C {devices/lab_pin.sym} 240 220 0 1 {name=l184 lab=VDD}
-T {w=0.42u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
+T {w=4.5u l=10u ng=1} 320 190 0 0 0.25 0.25 {layer=13}
 T {strong inversion, 24 nA, four in series for flicker area} 320 204 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
+C {symbols/pmos.sym} 220 340 0 0 {name=MXL2 model=sg13_lv_pmos w=4.5u l=10u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l185 lab=XL1C}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l186 lab=VBPB}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l187 lab=XL2}
 C {devices/lab_pin.sym} 240 340 0 1 {name=l188 lab=VDD}
-T {w=0.42u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
-T {series: L 40u, W/L of the load replica} 320 324 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 220 460 0 0 {name=MXLC model=sg13_lv_pmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
+T {w=4.5u l=10u ng=1} 320 310 0 0 0.25 0.25 {layer=13}
+T {series: L 40u, W/L of the load replica; wide for weak inversion} 320 324 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 220 460 0 0 {name=MXLC model=sg13_lv_pmos w=2.5u l=10u ng=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06}
 C {devices/lab_pin.sym} 240 490 0 0 {name=l9 lab=X}
 C {devices/lab_pin.sym} 200 460 0 0 {name=l10 lab=VBPBC}
 C {devices/lab_pin.sym} 240 430 0 1 {name=l11 lab=XL2}
 C {devices/lab_pin.sym} 240 460 0 1 {name=l12 lab=VDD}
-T {w=0.15u l=10u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
-T {cascode, long so that its source leaves X 0.15 V at tt} 320 444 0 0 0.25 0.25 {}
+T {w=2.5u l=10u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
+T {cascode, weak inversion: 0.12 V saturation at fast} 320 444 0 0 0.25 0.25 {}
 T {CROSS-COUPLED PAIR} 1160 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=0.2u l=10u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l13 lab=X}
@@ -146,19 +146,19 @@ C {devices/lab_pin.sym} 3380 550 0 0 {name=l73 lab=G}
 C {devices/lab_pin.sym} 3380 610 0 0 {name=l74 lab=VDD}
 T {200 x w=8.11u l=8.11u} 3480 550 0 0 0.25 0.25 {layer=13}
 T {Cs 20 pF, tau about 280 s tt, 50 s fast} 3480 564 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
+C {symbols/pmos.sym} 6420 200 0 0 {name=MXL3 model=sg13_lv_pmos w=4.5u l=10u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
 C {devices/lab_pin.sym} 6440 170 0 0 {name=l189 lab=XL1}
 C {devices/lab_pin.sym} 6400 200 0 0 {name=l190 lab=VBPB}
 C {devices/lab_pin.sym} 6440 230 0 0 {name=l191 lab=XL1B}
 C {devices/lab_pin.sym} 6440 200 0 1 {name=l192 lab=VDD}
-T {w=0.42u l=10u ng=1} 6520 170 0 0 0.25 0.25 {layer=13}
+T {w=4.5u l=10u ng=1} 6520 170 0 0 0.25 0.25 {layer=13}
 T {series} 6520 184 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 6420 320 0 0 {name=MXL4 model=sg13_lv_pmos w=0.42u l=10u ng=1 as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06}
+C {symbols/pmos.sym} 6420 320 0 0 {name=MXL4 model=sg13_lv_pmos w=4.5u l=10u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
 C {devices/lab_pin.sym} 6440 290 0 0 {name=l193 lab=XL1B}
 C {devices/lab_pin.sym} 6400 320 0 0 {name=l194 lab=VBPB}
 C {devices/lab_pin.sym} 6440 350 0 0 {name=l195 lab=XL1C}
 C {devices/lab_pin.sym} 6440 320 0 1 {name=l196 lab=VDD}
-T {w=0.42u l=10u ng=1} 6520 290 0 0 0.25 0.25 {layer=13}
+T {w=4.5u l=10u ng=1} 6520 290 0 0 0.25 0.25 {layer=13}
 T {series} 6520 304 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 6920 440 0 0 {name=MTA3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 6940 410 0 1 {name=l205 lab=TA1B}
