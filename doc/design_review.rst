@@ -24,8 +24,8 @@ First round
      - high
      - NMOS gates are the summing nodes and take the output common mode through Rf
      - ``mc`` prints the operating-point differential output (vod_mv) of every sample
-       at 1.08 V and 0 C: within 7.7 mV of zero over the 29 fast samples that converge
-       and the 2 tt ones (signoff run). The other samples reach no
+       at 1.08 V and 0 C: within 7.0 mV of zero over the 28 fast samples and the
+       1 tt sample that give a value (CI run of dea013c). The other samples reach no
        operating point (R12). With 1 mV in
        series with one NMOS gate the differential output moves from -0.26 mV to
        +0.68 mV at tt (make review), so the DC loop is closed.
@@ -49,7 +49,8 @@ First round
        drives the outputs to the rail within 0.1 ms at tt. With the OTA saturated, INP
        keeps rising after the step (2.2 mV more in 0.3 ms), and the run stops with "timestep too
        small" 0.52 ms after the step (signoff sim kick, tt, and a hand run of its
-       listing to 30.6 ms). The booster-off run of the same bench completes. So in
+       listing to 30.6 ms, before the booster load change of dea013c; a rerun of
+       ``kick`` at tt on dea013c stops at the same time). The booster-off run of the same bench completes. So in
        large signal, with the summing nodes off virtual ground, the booster
        over-cancels the floating pin. This is not mended; ``testmode`` also stops at a
        state change at tt and slow.
@@ -57,29 +58,31 @@ First round
      - pseudo-resistor noise rises 10 to 30 times at the fast corner
      - high
      - pseudo-resistors sized at fast, noise lines per device
-     - ``noise`` prints 8.52 uVrms at tt, 7.30 at slow and 6.42 at fast (signoff run),
-       and writes each device's share. The booster's load and tail flicker and the OTA
-       pair dominate (note "Booster current-source noise through the dry contact").
+     - ``noise`` prints 7.66 uVrms at tt, 6.68 at slow and 9.50 at fast (CI run of
+       dea013c), and writes each device's share. With the booster working at fast, the
+       OTA and the two boosters give about a third each there (note "Booster headroom
+       at X", section "Load in weak inversion").
    * - R5
      - pseudo-resistor nodes and X need seconds to minutes to settle after power-up
      - high
      - settle switches under RST_N, servo acquire, figure taken 100 ms after release
-     - ``startup`` reads 21.3 mV at tt and 27.3 mV at fast against 50 mV, and stops
-       at slow 6.5 us into the run (signoff run)
+     - ``startup`` reads 21.3, 10.9 and 27.3 mV at tt, slow and fast against 50 mV
+       (CI run of dea013c). The slow run completes since the booster load change.
    * - R6
      - gain margin at fast with Cf coupling
      - medium
      - drawn Cf trimmed by extraction, shielded summing node
      - every leaf but bias, icmfb and test_inject extracted: gain 39.26 dB in ``ac``
-       and 39.26 dB dry-contact in ``tran`` at fast, bandwidth 11.6 kHz, the OTA's
-       phase margin 94.2 deg (CI run)
+       and 39.27 dB dry-contact in ``tran`` at fast, bandwidth 11.6 kHz, the OTA's
+       phase margin 94.2 deg (CI run of dea013c)
    * - R7
      - capacitor corners and extraction move C_net
      - medium
      - Cb bottom plate on the pin, non-scaling terms in the C_net table
-     - extracted ``ac``: C_net +0.30, +0.36 and +3.46 pF at tt, slow and fast, the
-       worst of three drives and both pins (CI run). The C_net table of terms is not
-       kept up to date; fast is set by the booster's load in triode (R15).
+     - extracted ``ac``: C_net +0.30, +0.35 and +0.40 pF at tt, slow and fast, the
+       worst of three drives and both pins (CI run of dea013c). The schematic run gives
+       -0.45 pF at tt, so extraction adds about 0.75 pF. The C_net table of terms is not
+       kept up to date.
 
 Review of the first cut
 -----------------------
@@ -100,8 +103,8 @@ Review of the first cut
      - built: ``icmfb`` senses the OTA tail node and drives both summing nodes through
        Ccm of 1 pF a side (note "Input common-mode loop"). At tt C_net is +0.30 to
        +0.35 pF under the three drives with every leaf but bias, icmfb and test_inject
-       extracted (signoff sim ac, tt). At fast the booster fails for another reason
-       (note "Booster headroom at X"). ``stab`` breaks the loop at M by double
+       extracted (signoff sim ac, tt). At fast C_net is +0.40 pF since the
+       booster's load runs in weak inversion (note "Booster headroom at X"). ``stab`` breaks the loop at M by double
        injection: 89.0 deg of phase margin at 13.4 kHz at tt, 89.0 deg at 13.6 and
        13.5 kHz at slow and fast (signoff sim stab, three corners).
    * - R9
@@ -128,8 +131,8 @@ Review of the first cut
        teraohm nodes' conductance below double precision (note "Operating point with
        RST_N released"). The benches release a listing seeded from the reset solution.
      - ``ac``, ``noise`` and ``stab`` print from .ac and .noise at every corner
-       (signoff run). ``mc`` does so in 29 of 30 fast samples and 1 or 2 of 30 tt samples
-       at 1.08 V and 0 C, in two runs (R12).
+       (signoff run). ``mc`` does so in 28 of 30 fast samples and 1 of 30 tt samples
+       at 1.08 V and 0 C (CI run of dea013c, R12).
    * - R12
      - no transient runs at the slow corner
      - high
@@ -138,9 +141,8 @@ Review of the first cut
        (warm_start.sh), and since the servo's resistor is a pseudo_res cell the released
        one does too with every leaf extracted (note "Released operating point at 0 C";
        signoff run, slow: gain 39.52 dB). The transients run at slow except
-       ``startup``, which stops at 6.5 us, and ``testmode``, which stops at 0.433 s. In
-       the mismatch run at 1.08 V and 0 C the operating points fail in 28 or 29 of 30 tt
-       and all 30 slow samples; Newton gives NaN in the first iterations there, cause
+       ``testmode``, which stops at 0.230 s (CI run of dea013c). In the mismatch run at
+       1.08 V and 0 C the operating points fail in 29 of 30 tt and all 30 slow samples; Newton gives NaN in the first iterations there, cause
        not found (note "Released operating point at 0 C", section "Mismatch samples at
        0 C"). A failing sample now ends at its released operating point.
    * - R13
@@ -163,7 +165,9 @@ Review of the first cut
      - done for the OTA: no top tail, a wide NMOS pair and cascode gates from VCM
        replicas (note "Bias reservations"); ``ac`` prints every stack device's Vds
        from node voltages, 170 to 306 mV at tt (signoff sim ac, tt). The booster's load
-       and its cascode are in triode at fast (note "Booster headroom at X").
+       and its cascode were in triode at fast; they now run in weak inversion and
+       saturate there (note "Booster headroom at X", section "Load in weak
+       inversion").
    * - R16
      - a DC sweep's solution does not reach .ac and .noise
      - high
@@ -176,8 +180,9 @@ Review of the first cut
        50 mV
      - in part. TIN is phase-locked to CLK and 0.6 mV, which put the booster-on
        output near 41 mV peak before the servo change (69 mV at 1 mV, signoff sim
-       testmode, tt). With the servo's pseudo_res cell the tt and slow runs stop at
-       0.330 s and 0.433 s, and fast reads a ratio of 1.29 (CI run). The clamp does not
+       testmode, tt). Since the servo's pseudo_res cell the tt and slow runs stop at
+       0.330 s and 0.230 s; fast reads a ratio of 7.80, with the output's DC moving by
+       up to 240 mV over the sequence (CI run of dea013c). The clamp does not
        yet close the settle switches, and the worst-phase run is not built.
    * - R18
      - the summing-node hold was stability-critical, and the single-ended figures
@@ -185,16 +190,18 @@ Review of the first cut
      - high
      - ``icmfb`` replaces the hold; all three drives are judged
      - ``icmfb`` replaces the hold; ``ac`` judges zin_min_gohm and cnet_min_pf on the
-       worst of the three drives and both pins: 3.41 GOhm and +0.30 pF at tt, 3.32 GOhm
-       and +0.36 pF at slow (signoff run).
+       worst of the three drives and both pins: 4.06 GOhm and +0.30 pF at tt, 3.78 GOhm
+       and +0.35 pF at slow, 2.77 GOhm and +0.40 pF at fast (CI run of dea013c).
    * - R19
      - the servo was sized at tt only
      - high
      - g from a picoampere-biased transconductance, tau/G0 met at fast
      - in part. Every pseudo-resistor, the servo's included, is biased from a current
        (note "Pseudo-resistor") and varies about 6 times from slow to fast. tau/G0 at
-       fast is about 3.8e8 s/S (tau near 50 s, G0 near 130 nS) against 3.2e9, so it is
-       not met, and ``kick`` at fast and slow is not built.
+       fast was about 3.8e8 s/S (tau near 50 s, G0 near 130 nS) against 3.2e9, so it is
+       not met. Since dea013c the servo device carries 10% of the tail instead of 15%,
+       which lowers G0 by about a third; this was not rerun. ``kick`` at fast and slow is
+       not built.
    * - R20
      - leakage, not the pseudo-resistors, sets the teraohm nodes' DC
      - high

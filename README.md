@@ -34,45 +34,47 @@ single-ended drive. Each booster servo's integrator resistor is a current-biased
 pseudo-resistor in the channel, and the booster's load reference is drawn through a
 copy of its tail, so that load over tail holds over the corners.
 
-At tt and slow the channel meets its gain, bandwidth, Zin, C_net, stability, function
-and start-up rows, and power at tt. At fast the booster's load is in triode, so Zin and
-the non-contact gain miss there. Noise misses at tt and slow. The test mode stops at tt
-and slow and misses at fast, the slow start-up run stops, and most mismatch samples at
-0 C have no operating point. The design notes in `doc/` give the causes and each
-attempt.
+The channel meets its gain, bandwidth, C_net, stability, function and start-up rows at
+every corner, and power. Since the booster's X load runs in weak inversion, the booster
+also works at fast, but |Zin| there is 2.77 GOhm against 3. Noise misses at tt and
+fast. The test mode reads a ratio of 7.8 at fast and stops at tt and slow, and most
+mismatch samples at 0 C have no operating point. The design notes in `doc/` give the
+causes and each attempt.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`) on a clean clone of commit 005fd1c, which
-ran `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn
-leaves extracted and ended SIGNOFF OPEN with the planted fault caught. An earlier
-`signoff run` of this tree, before three edits that only shorten runs whose operating
-point fails, gave the same figures to within 0.04 kHz and 0.01 GOhm, with one more tt
-mismatch sample converging. `signoff/pending` lists every row that is not met or not
-measured, with its reason.
+Figures are from the CI run (`.ci/run`) on a clean clone of commit dea013c, which ran
+`signoff run signoff/vilbiofront.toml` over the three corners with all six drawn leaves
+extracted and ended SIGNOFF OPEN with the planted fault caught. `signoff/pending` lists
+every row that is not met or not measured, with its reason.
 
-That CI run took 74 minutes against the specification's aim of 30, most of it in the
-mismatch samples at 0 C whose operating point fails (about 5 to 8 minutes each on a
-loaded machine). The work to shorten them is not finished.
+That CI run took 1940 s (32 minutes) against the specification's aim of 30 minutes.
+The mismatch run took 12 of them, the transients after it 14 (the test mode, run in
+parallel with the others, is the longest), and the planted fault's run 5. A mismatch
+sample whose operating point fails now ends at its released operating point instead of
+retrying it in every analysis (note "Released operating point at 0 C"); the CI run
+before that change took 74 minutes.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| function_dry | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
-| function_noncontact | 39.28 dB | 39.33 dB | 37.27 dB (miss) | 39 to 41 dB |
-| no_osc_dry | 0.018 % | 0.033 % | 0.063 % | at most 2 % |
-| no_osc_noncontact | 0.010 % | 0.012 % | 0.041 % | at most 2 % |
+| function_dry | 39.44 dB | 39.52 dB | 39.27 dB | 39 to 41 dB |
+| function_noncontact | 39.28 dB | 39.34 dB | 39.07 dB | 39 to 41 dB |
+| no_osc_dry | 0.018 % | 0.036 % | 0.062 % | at most 2 % |
+| no_osc_noncontact | 0.011 % | 0.016 % | 0.015 % | at most 2 % |
 | gain (100 Hz, .ac) | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
 | bandwidth | 11.1 kHz | 10.0 kHz | 11.6 kHz | at least 7 kHz |
-| lower -3 dB corner (printed) | 0.069 Hz | 0.065 Hz | 0.45 Hz | |
-| zin (worst of three drives and two pins) | 3.41 GOhm | 3.33 GOhm | 0.17 GOhm (miss) | at least 3 GOhm |
-| cnet (worst of three drives and two pins) | +0.30 pF | +0.36 pF | +3.46 pF | above 0 pF |
-| noise | 8.52 uVrms (miss) | 7.30 uVrms (miss) | 6.42 uVrms | at most 7 uVrms |
+| lower -3 dB corner (printed) | 0.070 Hz | 0.065 Hz | 0.45 Hz | |
+| zin (worst of three drives and two pins) | 4.06 GOhm | 3.78 GOhm | 2.77 GOhm (miss) | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | +0.30 pF | +0.35 pF | +0.40 pF | above 0 pF |
+| lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -75.8 nS | -69.7 nS | -79.3 nS | |
+| noise | 7.66 uVrms (miss) | 6.68 uVrms | 9.50 uVrms (miss) | at most 7 uVrms |
 | pm_ota | 93.1 deg | 92.6 deg | 94.2 deg | at least 55 deg |
-| pm_cmfb | 83.3 deg | 82.7 deg | 82.8 deg | at least 55 deg |
+| pm_cmfb | 83.1 deg | 82.8 deg | 82.8 deg | at least 55 deg |
+| input common-mode loop phase margin (printed) | 89.0 deg | 89.0 deg | 89.0 deg | |
 | power | 5.04 uW | | | at most 7 uW (tt) |
-| startup | 21.3 mV | stops at 6.5 us | 27.3 mV | at most 50 mV |
-| test_ratio | stops at 0.330 s | stops at 0.433 s | 1.29 (miss) | at least 5 |
-| mc_yield (1.08 V, 0 C) | 1 of 30 converges and passes | none converge | 29 of 30 converge, all pass | 27 of 30 |
+| startup | 21.3 mV | 10.9 mV | 27.3 mV | at most 50 mV |
+| test_ratio | stops at 0.330 s | stops at 0.230 s | 7.80 | at least 5 |
+| mc_yield (1.08 V, 0 C) | 1 of 30 gives a value, and passes | none gives a value | 28 of 30 give a value, all pass | 27 of 30 |
 
 ## Building and testing
 
