@@ -24,11 +24,9 @@ grep '^\.ic ' reset_op.txt \
 
 # RELEASE
 # flat.sp is the deck as flatten_caps.sh left it, with RST_N low.
-# Newton only, at most 500 iterations: 15 to 68 at tt, slow and fast, and more than
-# 200 in some fast mismatch samples. The decks' optran turns off gmin and source
-# stepping, which ended on a false state with both outputs at VSS (design note
-# "Released operating point at 0 C"), and the transient fallback, which is no
-# operating point; a deck whose Newton fails ends there.
+# At most 500 Newton iterations: 15 to 68 at tt, slow and fast, over 200 in some
+# fast mismatch samples. The decks turn gmin, source stepping and the transient
+# fallback off (design note "Released operating point at 0 C").
 grep -q '^\.temp ' released.sp || fail "no .temp line in flat.sp"
 sed -i \
     -e "s/^vrst rst_d 0 .*/vrst rst_d 0 $supply/" \

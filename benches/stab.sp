@@ -9,10 +9,11 @@ vdd vdd 0 {vdd}
 cpad_tin tin 0 1p
 
 * LOOP HARNESS
-* The channel's leaves, with the OTA outputs and the icmfb output M kept apart from the
-* nets they drive so that the probes can sit between them. The boosters and the pin-bias resistors are
-* left out because the pins are held at VCM by a source, which takes them out of both
-* loops. The wire loads of XP and XN go to ground for the same reason.
+* The channel's leaves, with the OTA outputs and the icmfb output M kept apart from
+* the nets they drive so that the probes can sit between them. The boosters and the
+* pin-bias resistors are left out because the pins are held at VCM by a source, which
+* takes them out of every loop. The wire loads of XP and XN go to ground for the same
+* reason.
 .subckt stab_loop INP INN OUTP OUTN OTA_P OTA_N M_DRV M VCM TIN IREF RST_N INJ_P INJ_N HOLD_P HOLD_N BST_EN VDD VSS
 xbias IREF VBPT VCM VPIN VBP VCN VCP VBNB VBNBC VBPB VBPBC VPR VDD VSS bias
 xota INP_S INN_S GPP GPN OTA_P OTA_N VCMFB TN VBPT IREF VCP VCN VDD VSS ota

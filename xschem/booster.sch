@@ -20,7 +20,7 @@ C {devices/iopin.sym} 0 560 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=VSS}
 T {X LOAD
 The load is about 90% of the tail, so the servo always sources the rest and X keeps its sign of
-control. Its cascode source sits near VBPB, so X must stay below about 0.7 V.} 140 80 0 0 0.35 0.35 {layer=4}
+control. Load and cascode run in weak inversion, so both saturate in the 0.44 V above X at fast.} 140 80 0 0 0.35 0.35 {layer=4}
 C {symbols/pmos.sym} 220 220 0 0 {name=MXL1 model=sg13_lv_pmos w=4.5u l=10u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
 C {devices/lab_pin.sym} 240 190 0 0 {name=l181 lab=VDD}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l182 lab=VBPB}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 200 460 0 0 {name=l10 lab=VBPBC}
 C {devices/lab_pin.sym} 240 430 0 1 {name=l11 lab=XL2}
 C {devices/lab_pin.sym} 240 460 0 1 {name=l12 lab=VDD}
 T {w=2.5u l=10u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
-T {cascode, weak inversion: 0.12 V saturation at fast} 320 444 0 0 0.25 0.25 {}
+T {cascode, weak inversion} 320 444 0 0 0.25 0.25 {}
 T {CROSS-COUPLED PAIR} 1160 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=0.2u l=10u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l13 lab=X}
