@@ -2,13 +2,14 @@
 
 * SUPPLIES AND BIAS
 * Ideal sources at the levels of the bias leaf at each corner, picked by the
-* supply (tt 1.2 V, slow 1.08 V, fast 1.32 V), and a copy of its reference
+* supply (tt 1.2 V, slow 1.08 V, fast 1.32 V), read from the channel's reset
+* operating point in the CI run of dea013c, and a copy of its reference
 * diode MR0 at 100 nA for VBNY, which the channel ties to IREF.
 vdd vdd 0 {vdd}
-.param level_vbnb = {vdd > 1.25 ? 0.260608 : vdd < 1.15 ? 0.325471 : 0.291896}
-.param level_vbnbc = {vdd > 1.25 ? 0.416919 : vdd < 1.15 ? 0.622012 : 0.522262}
-.param level_vbpb = {vdd > 1.25 ? 0.792069 : vdd < 1.15 ? 0.516768 : 0.654817}
-.param level_vbpbc = {vdd > 1.25 ? 0.553416 : vdd < 1.15 ? 0.129055 : 0.332433}
+.param level_vbnb = {vdd > 1.25 ? 0.260533 : vdd < 1.15 ? 0.325467 : 0.291878}
+.param level_vbnbc = {vdd > 1.25 ? 0.416834 : vdd < 1.15 ? 0.622008 : 0.522241}
+.param level_vbpb = {vdd > 1.25 ? 0.987318 : vdd < 1.15 ? 0.650202 : 0.814615}
+.param level_vbpbc = {vdd > 1.25 ? 0.780965 : vdd < 1.15 ? 0.282033 : 0.517359}
 vvbnb vbnb 0 {level_vbnb}
 vvbnbc vbnbc 0 {level_vbnbc}
 vvbpb vbpb 0 {level_vbpb}

@@ -91,13 +91,12 @@ Results
 -------
 
 ``signoff run signoff/booster.toml`` passes: DRC in the kit's KLayout deck, LVS, and
-the row on the extracted block. The block measures 119.3 x 276.0 um (32,927 um2), of
+the row on the extracted block. The block measures 119.3 x 280.0 um (33,404 um2), of
 which the array takes 220 um of the height.
 
 The bench ``benches/booster.sp`` holds the bias nets at the levels of the bias leaf at
-each corner, read from an operating point of the bias leaf with one booster at tt, slow
-and fast after the load reference was taken from the tail copy (note "Booster headroom
-at X"), with a copy of the bias diode MR0 at 100 nA for VBNY. Cn is an ideal 6.76 pF.
+each corner, read from the channel's reset operating point in the CI run of dea013c,
+after the load moved to weak inversion (note "Booster headroom at X"), with a copy of the bias diode MR0 at 100 nA for VBNY. Cn is an ideal 6.76 pF.
 G is tied to X by a 0 V source, as the servo pseudo-resistor's settle switch ties them
 during reset. With them apart, ngspice's gmin and source stepping fail on the teraohm
 nodes and it settles on a collapsed state.
@@ -117,21 +116,21 @@ both boosters at tt.
      - 101.1 nA
      - 174.4 nA
    * - X
-     - 0.655 V
-     - 0.450 V
-     - 0.879 V
+     - 0.671 V
+     - 0.474 V
+     - 0.896 V
    * - SA
      - 0.406 V
-     - 0.211 V
-     - 0.612 V
+     - 0.212 V
+     - 0.613 V
    * - SB
-     - 0.455 V
-     - 0.221 V
-     - 0.715 V
+     - 0.469 V
+     - 0.242 V
+     - 0.730 V
 
-X sits at 0.879 V at fast, where the load cascode and the bottom load device are in
-triode (note "Booster headroom at X"). The row does not judge X, and the layout does
-not move it.
+Since the load runs in weak inversion, its stack and cascode saturate at fast with X
+at 0.896 V (note "Booster headroom at X", section "Load in weak inversion"). The row
+does not judge X, and the layout does not move it.
 
 Wiring capacitance
 ------------------
