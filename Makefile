@@ -1,6 +1,6 @@
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/vilbiofront.toml
-BENCHES := ac noise stab tran power startup testmode
+BENCHES := ac noise stab tran power startup testmode model logic flow
 
 .PHONY: all netlists rtl bench review test unit clean
 
@@ -9,6 +9,10 @@ all: netlists rtl bench
 include mk/xschem.mk
 include mk/rtl.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/flow.mk
+include mk/model.mk
+include mk/plots.mk
 
 netlists: xschem-netlists
 
@@ -32,7 +36,7 @@ test: netlists rtl layout unit
 	done
 	@echo "signoff/pending:"; cat signoff/pending
 
-unit:
+unit: model-lint
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 clean:

@@ -2,7 +2,9 @@
 
 * CONTROL INPUTS
 * Each control is driven through 1 kOhm, as a tester's driver would be.
-vbst_en bst_en_d 0 {vdd}
+* bst_on = 0 holds BST_EN low, for the booster-off curves.
+.param bst_on = 1
+vbst_en bst_en_d 0 {vdd*bst_on}
 rbst_en bst_en_d bst_en 1k
 vinj_p inj_p_d 0 0
 rinj_p inj_p_d inj_p 1k

@@ -19,39 +19,9 @@ ce_p src inp 10n
 re_n vcm_b inn 1meg noisy=0
 ce_n vcm_b inn 10n
 
-.control
-* The reset and the released operating points both run on a listing in which each
-* cap_cmim unit's series resistor is dropped (flatten_caps.sh), and the reset one
-* starts from a solution at 27 C (warm_start.sh).
-listing runnable > flat.sp
-shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
-shell sh "$ROOT/benches/warm_start.sh" warm
-source warm.sp
-op
-wrnodev warm_op.txt
-shell sh "$ROOT/benches/warm_start.sh" seed
-source reset.sp
-op
-wrnodev reset_op.txt
-shell sh "$ROOT/benches/release_op.sh"
-source released.sp
-* Newton only: no gmin or source stepping and no transient fallback. When Newton
-* fails the run ends here, since every later analysis would retry it.
-optran 1 0 0 0 10n 0
-op
-let op_points = 0
-let op_points = length(v(outp))
-if op_points = 0
-  echo "release: Newton found no operating point; the run ends here"
-  quit 1
-end
-let op_dev = max(abs(v(xdut.inp_s) - v(outn)), abs(v(xdut.inn_s) - v(outp)))
-let op_dev = max(op_dev, max(abs(v(xdut.xp) - v(xdut.gp)), abs(v(xdut.xn) - v(xdut.gn))))
-let op_dev = max(op_dev, max(abs(v(xdut.gpp) - v(xdut.vbp)), abs(v(xdut.gpn) - v(xdut.vbp))))
-let op_dev = max(op_dev, abs(v(xdut.a) - v(xdut.m)))
-let op_dev_mv = op_dev*1e3
-set released = $curplot
+.include benches/release.inc
 
+.control
 noise v(outp,outn) vd dec 20 1 10k 1
 let vn_uvrms = inoise_total*1e6
 let op_dev_mv = {$released}.op_dev_mv
@@ -63,5 +33,30 @@ print op_dev_mv vn_uvrms > figures.txt
 * DEVICE SHARES
 * Output noise of each device over the band, for the noise budget, not judged.
 print all > noise_devices.txt
+
+* CURVES
+set wr_singlescale
+set wr_vecnames
+* noise leaves its totals current, and the densities are in the plot before them.
+setplot previous
+wrdata noise_density.txt inoise_spectrum
+
+* NON-CONTACT ELECTRODE
+* The same source behind 1 GOhm and 20 pF, noiseless. The pin's current noise is
+* the input density over one electrode's |Z|, at 10 Hz and 100 Hz (points 20 and 40).
+alter re_p = 1g
+alter re_n = 1g
+alter ce_p = 20p
+alter ce_n = 20p
+noise v(outp,outn) vd dec 20 1 10k 1
+let vn_nc_uvrms = inoise_total*1e6
+set nc_totals = $curplot
+setplot previous
+let vn_nc_uvrms = {$nc_totals}.vn_nc_uvrms
+let z_10hz = 1g/sqrt(1 + (2*pi*10*1g*20p)^2)
+let z_100hz = 1g/sqrt(1 + (2*pi*100*1g*20p)^2)
+let in_10hz_fa = inoise_spectrum[20]/z_10hz*1e15
+let in_100hz_fa = inoise_spectrum[40]/z_100hz*1e15
+print vn_nc_uvrms in_10hz_fa in_100hz_fa >> figures.txt
 .endc
 .end

@@ -1,0 +1,118 @@
+Real-number model
+=================
+
+``model/vilbiofront_model.sv`` is a clocked real-number model of one channel
+driven from its two electrodes. It takes the electrode source voltages and
+BST_EN, and gives the pin voltages, the differential output and the effective
+input capacitance under the three drives. It runs in Icarus with a fixed step
+of 10 us, and Verilator lints it clean (``make model-lint``). Its real-valued
+state is outside the synthesisable subset, so Yosys is not run on it.
+
+Equations
+---------
+
+The model is written as the equations of the small-signal channel at the tone
+frequency (100 Hz), so that each term of the input capacitance table has a
+name.
+
+- OTA: A(jw) = A0 / (1 + jw/w_ota), with the PMOS gates coupled from the
+  summing nodes through Cc, so A0 = A_n + k A_p with k = Cc / (Cc + C_gate,p).
+- Differentially the summing node sees Cp + Ccm + Cf (1 + A), and Cin in series
+  with it reaches the pin (C_ser, G_ser).
+- In common mode the outputs stay at VCM and M moves by -h times the summing
+  nodes, with h(jw) = K_TN H_icm / (1 + jw/w_icm), so the node sees
+  Cp + Cf + Ccm (1 + h).
+- C_net = C_ser + C_pin + C_booster under each drive, and the single-ended
+  value is the mean of the differential and common-mode ones.
+- Midband gain (Cin/Cf) L / (1 + L) with L = A0 Cf / C_sum, upper pole
+  f_ota (1 + L), lower pole 1 / (2 pi Rf Cf).
+- Input noise density e_n^2 = e_w^2 (1 + f_c / f), the OTA's alone.
+- Each electrode and its pin form a first-order section
+  (C_el + C_net) dp/dt + (1/R_el + G_pin) p = C_el ds/dt + s/R_el, per drive,
+  followed by the highpass and lowpass of the amplifier. Every section is
+  updated by the trapezoidal rule once a clock.
+
+Parameters
+----------
+
+Every parameter comes from a block run at the same corner, made by the
+``model`` command bench (``model/extract.py``) on the netlists signoff gives it,
+the drawn leaves extracted. No level is typed from another run: each block
+deck takes its bias from the ``bias`` leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - block
+     - parameters
+   * - ``caps.sp``
+     - cap_in, cap_booster
+     - Cin, Cf, Cf to the same-side output, Cc, Ccm, the summing node's and the
+       pin's array parasitics, Cb, Cn
+   * - ``ota.sp``
+     - bias, ota, cmfb
+     - A_n(f), A_p(f), the NMOS and PMOS gate capacitances, the Miller coupling
+       to the opposite output, K_TN, the output noise
+   * - ``icmfb.sp``
+     - bias, icmfb, two pseudo_res, cap_in as M's load
+     - H_icm and f_icm from M over TN at 100 Hz
+   * - ``pin.sp``
+     - bias, test_inject, pseudo_res, wire loads
+     - the pin's other loads, Rf at zero bias
+   * - ``booster.sp``
+     - bias, two boosters with their servo pseudo_res, cap_booster
+     - C and G at the pins, on and off, in antiphase and in phase; r at X
+
+The OTA's input current in open loop falls from 38.8 pF at 1 Hz to 1.6 pF
+above 10 kHz. It follows the open-loop gain, so it is a coupling from each
+summing node to the opposite output (4.9 fF at tt), which acts as more Cf in the
+channel. We fit it as c_n = C_gate + C_miller (1 + Re A_n) and add it to Cf.
+Left out, it would put the model's gain 0.41 dB high (20 log of 105.5 fF over
+100.6 fF at tt).
+
+Agreement
+---------
+
+The bench runs the model with a 100 Hz, 1 mV tone through the non-contact
+electrode (1 GOhm in parallel with 20 pF), fits a sine over the last ten
+periods of 0.3 s, and compares the gain with an ``.ac`` of the transistor
+channel at 100 Hz through the same electrode, on its released operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - err_db
+   * - tt
+     - 39.365 dB
+     - 39.282 dB
+     - 0.083
+   * - slow
+     - 39.423 dB
+     - 39.342 dB
+     - 0.081
+   * - fast
+     - 39.174 dB
+     - 39.072 dB
+     - 0.102
+
+Figures from ``signoff sim signoff/vilbiofront.toml model`` at the three
+corners on this tree, extracted leaves. The model reads 0.08 to 0.10 dB high
+at every corner. The feedback factor takes Cin to ground, while through the
+non-contact electrode Cin's pin side sees the electrode and the booster, and
+the wire loads of the summing nodes are not in the model.
+
+The model's differential C_net agrees with the channel's ``ac`` bench within
+0.01 pF at tt (0.341 against 0.350 pF). The common-mode figure does not: the
+model gives 0.222 pF and the channel 0.305 pF, and the model's common-mode pin
+conductance is 0.263 nS against the channel's 0.099 nS. The boosters' in-phase
+block run gives 0.22 nS of the model's figure against 0.08 nS in antiphase,
+which the channel does not show, so the common-mode figures are printed and
+judged by no row.
+
+The planted fault ``cb_wrong_pin`` wires the INN booster's Cb to INP in the
+channel netlist. No block run sees it, and the transistor gain moves to
+41.50 dB at tt, an error of 2.13 dB.

@@ -1,0 +1,4 @@
+.PHONY: flow
+
+flow:
+	sh flow/run.sh

@@ -1,0 +1,4 @@
+.PHONY: logic
+
+logic:
+	sh tb/run.sh
