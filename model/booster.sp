@@ -54,27 +54,40 @@ let sa_v = v(sap_on)
 echo "x_v = $&x_v"
 echo "sa_v = $&sa_v"
 
-* ANTIPHASE: 100 HZ AT THE PINS, 10 KHZ AT X
-ac lin 3 100 10k
-let w = 2*pi*frequency
+* ANTIPHASE, 100 HZ AT THE PINS
+* X's drive waits for its own run, because the cells share the bias leaf.
+alter vx_drive acmag=0
+ac lin 1 100 100
 let y_on = -i(vpin_p)/0.5
 let y_off = -i(vpin_p_off)/0.5
-let z_x = -1/i(vx_drive)
-let c_on_diff_pf = imag(y_on[0])/w[0]*1e12
-let g_on_diff_ns = real(y_on[0])*1e9
-let c_off_diff_pf = imag(y_off[0])/w[0]*1e12
-let g_off_diff_ns = real(y_off[0])*1e9
-let r_mohm = -real(z_x[2])/1e6
+let c_on_diff_pf = imag(y_on)/(2*pi*100)*1e12
+let g_on_diff_ns = real(y_on)*1e9
+let c_off_diff_pf = imag(y_off)/(2*pi*100)*1e12
+let g_off_diff_ns = real(y_off)*1e9
 echo "c_on_diff_pf = $&c_on_diff_pf"
 echo "g_on_diff_ns = $&g_on_diff_ns"
 echo "c_off_diff_pf = $&c_off_diff_pf"
 echo "g_off_diff_ns = $&g_off_diff_ns"
+
+* NEGATIVE IMPEDANCE AT X, 10 KHZ
+alter vpin_p acmag=0
+alter vpin_n acmag=0
+alter vpin_p_off acmag=0
+alter vpin_n_off acmag=0
+alter vx_drive acmag=1
+ac lin 1 10k 10k
+let z_x = -1/i(vx_drive)
+let r_mohm = -real(z_x)/1e6
 echo "r_mohm = $&r_mohm"
 
 * IN PHASE
+alter vx_drive acmag=0
+alter vpin_p acmag=0.5
+alter vpin_n acmag=0.5
+alter vpin_p_off acmag=0.5
+alter vpin_n_off acmag=0.5
 alter vpin_n acphase=0
 alter vpin_n_off acphase=0
-alter vx_drive acmag=0
 ac lin 1 100 100
 let w = 2*pi*100
 let y_on = -i(vpin_p)/0.5
