@@ -69,7 +69,19 @@ above 10 kHz. It follows the open-loop gain, so it is a coupling from each
 summing node to the opposite output (4.9 fF at tt), which acts as more Cf in the
 channel. We fit it as c_n = C_gate + C_miller (1 + Re A_n) and add it to Cf.
 Left out, it would put the model's gain 0.41 dB high (20 log of 105.5 fF over
-100.6 fF at tt).
+100.6 fF at tt, a calculation, not a run).
+
+Block runs
+----------
+
+- The boosters share one bias leaf, as in the channel, so each drive has its own
+  ``.ac``. With the X drive on during the pin run, the booster-on pin read
+  -9.815 pF instead of -9.820 pF at tt.
+- A version with a bias leaf of its own for each group of cells found another
+  operating point at tt: X at 0.651 V instead of 0.669 V, SA at 0.440 V, the pin at
+  +6.5 pF with the booster on and r of -0.45 MOhm. The cause was not looked into, and
+  the deck keeps one bias leaf. In the channel's ``ac`` bench the boosters cancel
+  (C_net of +0.30 pF at tt), so its released operating point is not this state.
 
 Agreement
 ---------
@@ -87,32 +99,32 @@ channel at 100 Hz through the same electrode, on its released operating point.
      - transistors
      - err_db
    * - tt
-     - 39.365 dB
+     - 39.367 dB
      - 39.282 dB
-     - 0.083
+     - 0.085
    * - slow
-     - 39.423 dB
+     - 39.426 dB
      - 39.342 dB
-     - 0.081
+     - 0.084
    * - fast
-     - 39.174 dB
+     - 39.177 dB
      - 39.072 dB
-     - 0.102
+     - 0.105
 
-Figures from ``signoff sim signoff/vilbiofront.toml model`` at the three
-corners on this tree, extracted leaves. The model reads 0.08 to 0.10 dB high
-at every corner. The feedback factor takes Cin to ground, while through the
-non-contact electrode Cin's pin side sees the electrode and the booster, and
-the wire loads of the summing nodes are not in the model.
+Figures from the CI run of afe47c0, extracted leaves. On the schematic the errors are
+0.043, 0.044 and 0.064 dB (``signoff sim ... model --schematic``, afe47c0). The model
+reads 0.04 to 0.11 dB high at every corner. Its feedback factor takes Cin to ground,
+while through the non-contact electrode Cin's pin side sees the electrode and the
+booster, and the wire loads of the summing nodes are not in the model.
 
-The model's differential C_net agrees with the channel's ``ac`` bench within
-0.01 pF at tt (0.341 against 0.350 pF). The common-mode figure does not: the
-model gives 0.222 pF and the channel 0.305 pF, and the model's common-mode pin
-conductance is 0.263 nS against the channel's 0.099 nS. The boosters' in-phase
-block run gives 0.22 nS of the model's figure against 0.08 nS in antiphase,
-which the channel does not show, so the common-mode figures are printed and
-judged by no row.
+The model's differential C_net agrees with the channel's ``ac`` bench within 0.02 pF
+at every corner (0.336 against 0.350 pF at tt). The common-mode figure does not: the
+model gives 0.222 pF and the channel 0.305 pF at tt, and the model's common-mode pin
+conductance is 0.263 nS against the channel's 0.099 nS. The boosters' in-phase block
+run gives 0.22 nS of the model's figure against 0.08 nS in antiphase, which the
+channel does not show. The common-mode figures are printed and judged by no row.
 
 The planted fault ``cb_wrong_pin`` wires the INN booster's Cb to INP in the
-channel netlist. No block run sees it, and the transistor gain moves to
-41.50 dB at tt, an error of 2.13 dB.
+channel netlist. No block run sees it, and the transistor gain moves to 41.50, 42.08
+and 40.72 dB at tt, slow and fast, errors of 2.13, 2.65 and 1.54 dB (CI run of
+afe47c0).

@@ -34,26 +34,31 @@ single-ended drive. Each booster servo's integrator resistor is a current-biased
 pseudo-resistor in the channel, and the booster's load reference is drawn through a
 copy of its tail, so that load over tail holds over the corners.
 
+A real-number model of the channel (`model/`) takes its parameters from block runs at
+each corner and agrees with the transistors within 0.11 dB at 100 Hz through the
+non-contact electrode. The test controller has a self-checking testbench, a reset test
+and an OpenROAD flow on the kit's standard cells. The datasheet (`doc/datasheet.md`)
+gives every figure per corner, the test-mode procedure, the area and the curves.
+
 The channel meets its gain, bandwidth, C_net, stability, function and start-up rows at
 every corner, and power. Since the booster's X load runs in weak inversion, the booster
 also works at fast, but |Zin| there is 2.77 GOhm against 3. Noise misses at tt and
-fast. The test mode reads a ratio of 7.8 at fast and stops at tt and slow, and most
+fast, and through the non-contact electrode the booster's current noise gives millivolts.
+The test mode reads a ratio of 7.8 at fast and stops at tt and slow, and most
 mismatch samples at 0 C have no operating point. The design notes in `doc/` give the
 causes and each attempt.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`) on a clean clone of commit dea013c, which ran
+Figures are from the CI run (`.ci/run`) on a clean clone of commit afe47c0, which ran
 `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn leaves
-extracted and ended SIGNOFF OPEN with the planted fault caught. `signoff/pending` lists
-every row that is not met or not measured, with its reason.
+extracted and `bias`, `icmfb` and `test_inject` as schematics, and ended SIGNOFF OPEN
+with the three planted faults caught. `signoff/pending` lists every row that is not met
+or not measured, with its reason. The schematic figures are in the datasheet.
 
-That CI run took 1940 s (32 minutes) against the specification's aim of 30 minutes.
-The mismatch run took 12 of them, the transients after it 14 (the test mode, run in
-parallel with the others, is the longest), and the planted fault's run 5. A mismatch
-sample whose operating point fails now ends at its released operating point instead of
-retrying it in every analysis (note "Released operating point at 0 C"); the CI run
-before that change took 74 minutes.
+That CI run took 1636 s (27 minutes) on 8 cores. The mismatch run took 11 of them, the
+transients after it 11 (the test mode at fast, 675 s, is the longest), the model bench
+about 90 s a corner alongside them, and the three planted faults' reruns 250 s.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -68,6 +73,8 @@ before that change took 74 minutes.
 | cnet (worst of three drives and two pins) | +0.30 pF | +0.35 pF | +0.40 pF | above 0 pF |
 | lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -75.8 nS | -69.7 nS | -79.3 nS | |
 | noise | 7.66 uVrms (miss) | 6.68 uVrms | 9.50 uVrms (miss) | at most 7 uVrms |
+| noise through the non-contact electrode (printed) | 4.91 mVrms | 3.95 mVrms | 6.35 mVrms | |
+| pin current noise at 100 Hz, booster on (printed) | 438 fA/sqrt(Hz) | 360 fA/sqrt(Hz) | 533 fA/sqrt(Hz) | |
 | pm_ota | 93.1 deg | 92.6 deg | 94.2 deg | at least 55 deg |
 | pm_cmfb | 83.1 deg | 82.8 deg | 82.8 deg | at least 55 deg |
 | input common-mode loop phase margin (printed) | 89.0 deg | 89.0 deg | 89.0 deg | |
@@ -75,12 +82,20 @@ before that change took 74 minutes.
 | startup | 21.3 mV | 10.9 mV | 27.3 mV | at most 50 mV |
 | test_ratio | stops at 0.330 s | stops at 0.230 s | 7.80 | at least 5 |
 | mc_yield (1.08 V, 0 C) | 1 of 30 gives a value, and passes | none gives a value | 28 of 30 give a value, all pass | 27 of 30 |
+| model_agreement (model 39.37, 39.43, 39.18 dB) | 0.085 dB | 0.084 dB | 0.105 dB | at most 0.5 dB |
+| logic_bench | 0 failures | | | 0 |
+| logic_reset | 0 unknown bits | | | 0 |
+| flow_routed | 0 violations | | | 0 |
+| flow_slack_slow (5% derate) | +0.441 ns | | | at least 0 |
+| flow_slack_fast (5% derate) | +0.154 ns | | | at least 0 |
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine, and only its verdict
 `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE `d_cosim` and the Icarus
-`ivlng` bridge, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`ivlng` bridge, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The plots need matplotlib (Debian's python3-matplotlib).
 
 On a fresh machine:
 
@@ -90,6 +105,12 @@ On a fresh machine:
   configuration in `signoff/`, then prints `signoff/pending`. CI runs this command.
 - `make review` runs the design review's own runs at tt, which no row judges: the
   differential output with 1 mV in series with one input gate, and the `kick` bench.
+- `make logic` runs the controller's testbench and reset test, `make flow` the
+  OpenROAD flow of the controller, and `make model-lint` lints the model with
+  Verilator (also part of `make unit`).
+- `make plots` runs `ac` (booster on and off) and `noise` at tt and redraws the
+  datasheet's curves; the Monte Carlo plot reads a finished `signoff run` folder given
+  as `MC_RUN`.
 
 ## Departures and simulation measures
 
@@ -115,10 +136,13 @@ On a fresh machine:
 | `xschem/` | leaf schematics, edited in xschem, with the reason for each size beside the device, and the project's symbols |
 | `spice/` | the hand-written channel subcircuit and the estimated wire loads between the leaves |
 | `layout/` | one Magic Tcl script per drawn leaf, the shared MIM-array and transistor-row procedures, and the plot command |
-| `benches/` | ngspice decks, the controller's d_cosim harness, the sine fit, the operating-point release (`release_op.sh`, `opfigures.py`) and the review runs |
+| `benches/` | ngspice decks, the controller's d_cosim harness, the sine fit, the operating-point release (`release.inc`, `release_op.sh`, `opfigures.py`), the plot command and the review runs |
 | `rtl/` | the test controller |
+| `tb/` | the controller's self-checking testbench and reset test |
+| `flow/` | the OpenROAD flow of the controller and its timing script |
+| `model/` | the real-number model, its Icarus bench, the block decks and the script that takes the model's parameters from them |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and the design-failure notes |
+| `doc/` | the datasheet, the design review table, the design-failure notes and the plots |
 | `tests/` | unit tests, and planted faults in `faults/` |
 
 The schematics `xschem/*.sch` are the source. Capacitor arrays are vector instances
