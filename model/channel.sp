@@ -8,14 +8,15 @@ vrst rst_d 0 0
 rrst rst_d rst_n 1k
 
 * ELECTRODES
-* Non-contact, 1 GOhm in parallel with 20 pF, from sources at VCM in antiphase.
+* Non-contact, 1 GOhm in parallel with 20 pF as extract.py sets them, from sources
+* at VCM in antiphase.
 bvcm vcm_b 0 v=v(xdut.vcm)
 vsrc_p src_p vcm_b dc 0 ac 0.5
 vsrc_n src_n vcm_b dc 0 ac 0.5 180
-re_p src_p inp 1g
-ce_p src_p inp 20p
-re_n src_n inn 1g
-ce_n src_n inn 20p
+re_p src_p inp {r_electrode}
+ce_p src_p inp {c_electrode}
+re_n src_n inn {r_electrode}
+ce_n src_n inn {c_electrode}
 
 .include benches/release.inc
 

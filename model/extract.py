@@ -13,11 +13,11 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
-# The non-contact electrode of model/channel.sp.
+# The non-contact electrode, for the model and for model/channel.sp alike.
 R_ELECTRODE = 1e9
 C_ELECTRODE = 20e-12
-TONE = 100.0
-FIT_PERIODS = 10
+TONE = sinefit.TONE
+FIT_PERIODS = sinefit.TRAN_PERIODS
 MODEL_FIGURES = ["gain_mid_db", "f_upper_khz", "f_lower_hz", "cnet_diff_pf", "cnet_cm_pf", "cnet_se_pf",
                  "gpin_diff_ns", "gpin_cm_ns", "en_100hz_nv", "vn_ota_uvrms"]
 
@@ -256,7 +256,8 @@ def main():
 
     # MODEL AND TRANSISTORS
     model = run_model(parameters, workdir)
-    channel = simulate("model/channel.sp", workdir, header, netlist, ["gain_nc_db", "op_dev_mv"])
+    channel = simulate("model/channel.sp", workdir, header, netlist, ["gain_nc_db", "op_dev_mv"],
+                       {"r_electrode": R_ELECTRODE, "c_electrode": C_ELECTRODE})
 
     # FIGURES
     printed = {
