@@ -2,18 +2,20 @@
 
 * SUPPLIES AND BIAS
 * Ideal sources at the levels of the bias leaf at each corner, picked by the
-* supply (tt 1.2 V, slow 1.08 V, fast 1.32 V), read from the channel's reset
-* operating point in the CI run of dea013c, and a copy of its reference
-* diode MR0 at 100 nA for VBNY, which the channel ties to IREF.
+* supply (tt 1.2 V, slow 1.08 V, fast 1.32 V), read from the channel's released
+* operating point (signoff sim noise, schematic booster and bias), and a copy of
+* its reference diode MR0 at 100 nA for VBNY, which the channel ties to IREF.
 vdd vdd 0 {vdd}
-.param level_vbnb = {vdd > 1.25 ? 0.260533 : vdd < 1.15 ? 0.325467 : 0.291878}
-.param level_vbnbc = {vdd > 1.25 ? 0.416834 : vdd < 1.15 ? 0.622008 : 0.522241}
-.param level_vbpb = {vdd > 1.25 ? 0.987318 : vdd < 1.15 ? 0.650202 : 0.814615}
-.param level_vbpbc = {vdd > 1.25 ? 0.780965 : vdd < 1.15 ? 0.282033 : 0.517359}
+.param level_vbnb = {vdd > 1.25 ? 0.197378 : vdd < 1.15 ? 0.286206 : 0.243896}
+.param level_vbnbc = {vdd > 1.25 ? 0.313137 : vdd < 1.15 ? 0.554507 : 0.441368}
+.param level_vbpb = {vdd > 1.25 ? 0.993709 : vdd < 1.15 ? 0.627268 : 0.803164}
+.param level_vbpbc = {vdd > 1.25 ? 0.825245 : vdd < 1.15 ? 0.273235 : 0.530348}
+.param level_vpr = {vdd > 1.25 ? 0.123013 : vdd < 1.15 ? 0.358542 : 0.261916}
 vvbnb vbnb 0 {level_vbnb}
 vvbnbc vbnbc 0 {level_vbnbc}
 vvbpb vbpb 0 {level_vbpb}
 vvbpbc vbpbc 0 {level_vbpbc}
+vvpr vpr 0 {level_vpr}
 iref vdd iref 100n
 xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
@@ -24,7 +26,7 @@ xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06
 * switch ties them in reset: X and G are teraohm nodes, and with them apart the
 * solver fails and falls back on a state with the converter collapsed.
 vsupply vdd vdd_dut dc 0
-xdut x sa sb en en_b g vbnb vbnbc vbpb vbpbc iref vdd_dut 0 booster
+xdut x sa sb en en_b g vbnb vbnbc vbpb vbpbc iref vpr vdd_dut 0 booster
 vacquire g x 0
 cn sa sb 6.76p
 ven en 0 {vdd}

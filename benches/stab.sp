@@ -1,4 +1,4 @@
-* vilbiofront stab: loop gains of the OTA and CMFB loops
+* vilbiofront stab: loop gains of the OTA and CMFB loops, and the test state's pin
 
 .include spice/vilbiofront.spice
 .include spice/wire_loads.spice
@@ -26,8 +26,8 @@ xrf_p INP_S OUTN SET SET_B VPR VSS pseudo_res
 xrf_n INN_S OUTP SET SET_B VPR VSS pseudo_res
 xrg_p GPP VBP SET SET_B VPR VSS pseudo_res
 xrg_n GPN VBP SET SET_B VPR VSS pseudo_res
-xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
-xwire_loads INP INN INP_S INN_S OUTP OUTN VSS VSS VSS wire_loads
+xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN_P EN_P_B EN_N EN_N_B VDD VSS test_inject
+xwire_loads INP INN INP_S INN_S OUTP OUTN VSS VSS VDD VSS wire_loads
 .ends
 
 * HARNESS AND LOADS
@@ -56,6 +56,35 @@ iinject_n 0 loop_outn dc 0 ac 0
 vbreak_m icm_drv icm_m dc 0 ac 0
 iinject_m 0 icm_m dc 0 ac 0
 
+* TEST STATE
+* A second channel in the INP booster-on test state: INP floats on Cinj and the
+* channel's own switches, INN is held, and only the INP booster is on. It shares the
+* harness's reset solution and is released on its own for the last two analyses.
+xstate state_inp state_inn state_outp state_outn state_tin state_iref rst_n state_inj_p state_inj_n state_hold_p state_hold_n state_bst_en vdd 0 vilbiofront
+iref_state vdd state_iref 100n
+cpad_state_iref state_iref 0 1p
+cload_state_p state_outp 0 2p
+cload_state_n state_outn 0 2p
+ipin_state 0 state_inp dc 0 ac 0
+vtin_state tin_state_d 0 dc {vdd/2} ac 0
+rtin_state tin_state_d state_tin 1k
+cpad_state_tin state_tin 0 1p
+vbst_en_state bst_en_state_d 0 {vdd}
+rbst_en_state bst_en_state_d state_bst_en 1k
+vinj_p_state inj_p_state_d 0 {vdd}
+rinj_p_state inj_p_state_d state_inj_p 1k
+vinj_n_state inj_n_state_d 0 0
+rinj_n_state inj_n_state_d state_inj_n 1k
+vhold_p_state hold_p_state_d 0 0
+rhold_p_state hold_p_state_d state_hold_p 1k
+vhold_n_state hold_n_state_d 0 {vdd}
+rhold_n_state hold_n_state_d state_hold_n 1k
+cpad_state_bst_en state_bst_en 0 1p
+cpad_state_inj_p state_inj_p 0 1p
+cpad_state_inj_n state_inj_n 0 1p
+cpad_state_hold_p state_hold_p 0 1p
+cpad_state_hold_n state_hold_n 0 1p
+
 * RESET
 * The deck is read in reset, and release_op.sh writes the released circuit seeded
 * with the reset solution, which the analysis runs on.
@@ -76,6 +105,14 @@ shell sh "$ROOT/benches/warm_start.sh" seed
 source reset.sp
 op
 wrnodev reset_op.txt
+
+* RELEASE OF THE HARNESS
+* The harness and the test-state channel share the reset solution but are released
+* one at a time, each from a listing without the other, because at slow the released
+* Newton does not converge with both in one matrix.
+shell cp flat.sp both.sp
+shell cp reset_op.txt reset_both.txt
+shell sed -i /state/d flat.sp reset_op.txt
 shell sh "$ROOT/benches/release_op.sh"
 source released.sp
 * Newton only: no gmin or source stepping and no transient fallback. When Newton
@@ -169,6 +206,75 @@ let phase = cph(t)*180/pi
 let margin = 180 + phase - 360*ceil(phase/360)
 meas ac m_ugf_icmfb when t_db=0 fall=last
 meas ac m_pm_icmfb find margin when t_db=0 fall=last
+set icmfb = $curplot
+
+* RELEASE OF THE TEST STATE
+shell cp both.sp flat.sp
+shell cp reset_both.txt reset_op.txt
+shell sed -i -e /loop/d -e /icm_/d -e /ota_/d flat.sp reset_op.txt
+shell sh "$ROOT/benches/release_op.sh"
+source released.sp
+optran 1 0 0 0 10n 0
+op
+let state_points = 0
+let state_points = length(v(state_outp))
+if state_points = 0
+  echo "release: Newton found no operating point of the test state; the run ends here"
+  quit 1
+end
+let state_dev = max(abs(v(xstate.inp_s) - v(state_outn)), abs(v(xstate.inn_s) - v(state_outp)))
+let state_dev = max(state_dev, max(abs(v(xstate.xp) - v(xstate.gp)), abs(v(xstate.xn) - v(xstate.gn))))
+let state_dev = max(state_dev, max(abs(v(xstate.gpp) - v(xstate.vbp)), abs(v(xstate.gpn) - v(xstate.vbp))))
+let state_dev = max(state_dev, abs(v(xstate.a) - v(xstate.m)))
+let test_op_dev_mv = state_dev*1e3
+set state_released = $curplot
+
+* TEST-STATE PIN
+alter ipin_state acmag=1
+ac dec 40 0.1 10meg
+let y_state = 1/v(state_inp)
+let test_re_min_ns = vecmin(real(y_state))*1e9
+set test_pin = $curplot
+
+* TEST-STATE RESONANCES
+* Near a pole x_p in the plane of x = ln(w), ln H is -ln(x - x_p) plus a smooth
+* background, and its second difference e over the step h is -ln(1 - h^2/(x - x_p)^2)
+* whatever a linear background adds. Every peak of |e| above 2 h^2 (zeta below about
+* 0.65, where a lone real pole gives 0.4 h^2) that is the largest within 10 steps is
+* taken as a pole if ln|H| bends down there (Re e < 0) and skipped as a zero if not.
+* x - x_p then follows from e, with the sign that predicts the next point, and the
+* pole s = j exp(x_p) has f = exp(Re x_p)/(2 pi) and zeta = sin(Im x_p), negative in
+* the right half-plane.
+alter ipin_state acmag=0
+alter vtin_state acmag=1
+ac dec 200 0.1 10meg
+let gain_tin = (v(state_outp) - v(state_outn))/v(state_tin)
+let points = length(gain_tin)
+let h = ln(10)/200
+let x = ln(2*pi*real(frequency))
+let d = ln(gain_tin[1,points-1]/gain_tin[0,points-2])
+let e = d[1,points-2] - d[0,points-3]
+let found = 0
+let res_f = vector(4)*0
+let res_zeta = vector(4)*0
+let j = 10
+while j lt points - 13
+  let peak = mag(e[j])
+  if (peak gt 2*h^2) and (peak ge vecmax(mag(e[j-10,j+10]))) and (real(e[j]) lt 0)
+    let z = sqrt(h^2/(1 - exp(-e[j])))
+    if mag(e[j+1] + ln(1 - h^2/(h - z)^2)) lt mag(e[j+1] + ln(1 - h^2/(z + h)^2))
+      let z = -z
+    end
+    if found lt 4
+      let res_f[found] = exp(real(x[j+1] - z))/(2*pi)
+      let res_zeta[found] = sin(imag(x[j+1] - z))
+    end
+    let found = found + 1
+  end
+  let j = j + 1
+end
+let test_resonances = found
+set test_tin = $curplot
 
 * FIGURES
 * opfigures.py prints them once the log shows that every operating point converged.
@@ -177,8 +283,31 @@ let pm_ota_deg = {$differential}.m_pm_ota
 let ugf_ota_khz = {$differential}.m_ugf_ota/1e3
 let pm_cmfb_deg = {$common}.m_pm_cmfb
 let ugf_cmfb_khz = {$common}.m_ugf_cmfb/1e3
-let pm_icmfb_deg = m_pm_icmfb
-let ugf_icmfb_khz = m_ugf_icmfb/1e3
+let pm_icmfb_deg = {$icmfb}.m_pm_icmfb
+let ugf_icmfb_khz = {$icmfb}.m_ugf_icmfb/1e3
 print op_dev_mv pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz pm_icmfb_deg ugf_icmfb_khz > figures.txt
+let test_op_dev_mv = {$state_released}.test_op_dev_mv
+let test_re_min_ns = {$test_pin}.test_re_min_ns
+print test_op_dev_mv test_re_min_ns test_resonances >> figures.txt
+if found gt 0
+  let test_f1_hz = res_f[0]
+  let test_zeta1 = res_zeta[0]
+  print test_f1_hz test_zeta1 >> figures.txt
+end
+if found gt 1
+  let test_f2_hz = res_f[1]
+  let test_zeta2 = res_zeta[1]
+  print test_f2_hz test_zeta2 >> figures.txt
+end
+if found gt 2
+  let test_f3_hz = res_f[2]
+  let test_zeta3 = res_zeta[2]
+  print test_f3_hz test_zeta3 >> figures.txt
+end
+if found gt 3
+  let test_f4_hz = res_f[3]
+  let test_zeta4 = res_zeta[3]
+  print test_f4_hz test_zeta4 >> figures.txt
+end
 .endc
 .end

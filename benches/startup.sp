@@ -16,6 +16,12 @@ cpad_tin tin 0 1p
 vrst rst_d 0 pwl(0 0 {ramp+20m} 0 {ramp+20.01m} {vdd})
 rrst rst_d rst_n 1k
 
+* BREAKPOINT TRAIN
+* Edges every 0.25 us through the 10 us ramp and 20 us after it, because a 5 us step
+* across the ramp stops on the pins' ESD diodes with "timestep too small".
+vtrain train 0 pulse(0 1m 0 0.25u 0.25u 0.25u 1u 30)
+rtrain train 0 1meg
+
 xdut inp inn outp outn tin iref rst_n inj_p inj_n hold_p hold_n bst_en vdd 0 vilbiofront
 cload_p outp 0 2p
 cload_n outn 0 2p

@@ -147,3 +147,35 @@ in a well of its own. In a single-device run at +/-10 mV it is 1.65 TOhm at tt, 
   released operating point now converges (note "Released operating point at 0 C"):
   gain 39.52 dB, |Zin| 3.32 GOhm, C_net +0.36 pF. At fast nothing changed (|Zin| 0.17
   GOhm, above).
+
+Damping pair
+------------
+
+Cz gave the servo a flat conductance g = G0 Cz/(Cs + Cz), so g followed the servo
+device's current. With ten times the stack area that current rose, and at fast the pin
+conductance reached 0.41 nS and |Zin| 2.10 GOhm (note "Booster current noise",
+attempt 2).
+
+- Change: Cz is gone. A thick-oxide pair MG1, MG2 (1/1 um) compares X with the servo
+  node G, a thick-oxide mirror MG3, MG4 (1/1 um) folds it back, and X sees
+  -gm (X - G). Its tail is a 3/10 um pair on VPR, ten times the width of the
+  pseudo_res cell's sink, so it carries about 3 pA and g follows the reference. At DC
+  X equals G, so the pair carries no current into X and the integrator alone sets X.
+- In the released operating point MG1's transconductance is 34, 29 and 39 pS at tt,
+  slow and fast, within the 40 pS that the pin budget gives g. The servo device
+  carries 2.3, 1.2 and 4.8 nA with a G0 of 57, 34 and 103 nS (schematic booster,
+  signoff sim noise, three corners).
+- ``ac`` prints zeta from X's resonance below 10 Hz with the pins on a low-impedance
+  source (the dry contact's case, zeta_dry_p and zeta_dry_n) and behind the non-contact
+  electrode (zeta_nc_p, zeta_nc_n). On the drawn booster the dry case gives 0.467 at
+  fast, and every other case at every corner has no peak, which reads 0.707 (signoff
+  sim ac, three corners). The pin conductance is 0.03, -0.07 and 0.14 nS and |Zin|
+  6.77, 6.39 and 3.98 GOhm at tt, slow and fast.
+- Not done: the servo device is not degenerated to a G0 near 2 nS. At its nanoampere
+  current a weak-inversion device has a G0 of tens of nS whatever its size, and a
+  degeneration to 2 nS needs about 0.5 GOhm in its source, which no kit resistor or
+  triode device gives in a reasonable area. Tau stays that of Cs and the servo's
+  pseudo_res cell (about 280 s at tt and 50 s at fast).
+- The load carries 81%, 88% and 68% of tail A at tt, slow and fast, not the 95% of the
+  geometry, because its diode-connected replica sits at a larger source-drain voltage
+  than the load under its cascode. The servo device makes up the rest.

@@ -27,6 +27,12 @@ name.
 - Midband gain (Cin/Cf) L / (1 + L) with L = A0 Cf / C_sum, upper pole
   f_ota (1 + L), lower pole 1 / (2 pi Rf Cf).
 - Input noise density e_n^2 = e_w^2 (1 + f_c / f), the OTA's alone.
+- The pins' differential short-circuit current noise, booster on,
+  i_n^2 = i_w^2 (1 + f_ci / f), flows through the electrode, so the input noise
+  through an electrode of r in parallel with c is e_n^2 + i_n^2 |Z|^2 with
+  |Z|^2 = r^2 / (1 + (f/f_el)^2) and f_el = 1 / (2 pi r c). Its integral over a band
+  is closed-form, with an arctangent for the white part and a logarithm for the
+  flicker part.
 - Each electrode and its pin form a first-order section
   (C_el + C_net) dp/dt + (1/R_el + G_pin) p = C_el ds/dt + s/R_el, per drive,
   followed by the highpass and lowpass of the amplifier. Every section is
@@ -63,6 +69,11 @@ deck takes its bias from the ``bias`` leaf.
    * - ``booster.sp``
      - bias, two boosters with their servo pseudo_res, cap_booster
      - C and G at the pins, on and off, in antiphase and in phase; r at X
+   * - ``pin_noise.sp``
+     - bias, two boosters on with their servo pseudo_res, cap_booster, the pin
+       pseudo_res, wire loads with the pads and ESD
+     - i_w and f_ci, from a ``.noise`` of the difference of the two pins'
+       short-circuit currents, fitted through 10 Hz and 100 Hz
 
 The OTA's input current in open loop falls from 38.8 pF at 1 Hz to 1.6 pF
 above 10 kHz. It follows the open-loop gain, so it is a coupling from each
@@ -82,6 +93,12 @@ Block runs
   +6.5 pF with the booster on and r of -0.45 MOhm. The cause was not looked into, and
   the deck keeps one bias leaf. In the channel's ``ac`` bench the boosters cancel
   (C_net of +0.30 pF at tt), so its released operating point is not this state.
+
+- ``pin_noise.sp`` holds both pins at VPIN through zero-volt sources. The bias
+  leaf's noise reaches both pins alike, so the difference of the two currents is the
+  figure the channel's differential input sees. At tt the single pin reads 566 fA at
+  100 Hz and the difference 438 fA. The test switches are left out of this deck. A run
+  with them in, off, moved the figures at tt by under 0.01%.
 
 Agreement
 ---------
@@ -118,11 +135,66 @@ while through the non-contact electrode Cin's pin side sees the electrode and th
 booster, and the wire loads of the summing nodes are not in the model.
 
 The model's differential C_net agrees with the channel's ``ac`` bench within 0.02 pF
-at every corner (0.336 against 0.350 pF at tt). The common-mode figure does not: the
-model gives 0.222 pF and the channel 0.305 pF at tt, and the model's common-mode pin
+at every corner (0.413 against 0.427 pF at tt with the pads and ESD, 0.336 against
+0.350 pF without). The common-mode figure does not: the model gives 0.299 pF and the
+channel 0.382 pF at tt with the pads, and the model's common-mode pin
 conductance is 0.263 nS against the channel's 0.099 nS. The boosters' in-phase block
 run gives 0.22 nS of the model's figure against 0.08 nS in antiphase, which the
 channel does not show. The common-mode figures are printed and judged by no row.
+
+With the pads and ESD in the wire loads (design note "Input pads and ESD"),
+``signoff sim signoff/vilbiofront.toml model`` gives errors of 0.085, 0.083 and
+0.106 dB at tt, slow and fast on 4140f93.
+
+Noise through the electrodes
+----------------------------
+
+The model prints its input noise through the non-contact electrode (its R_EL and
+C_EL) and through the dry contact (1 MOhm in parallel with 10 nF, as in the ``noise``
+bench), beside the transistor figures of the ``noise`` bench. No row judges the
+model's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - in_100hz_model_fa
+     - in_100hz_fa
+     - vn_nc_model_uvrms
+     - vn_nc_uvrms
+     - vn_dry_model_uvrms
+     - vn_uvrms
+   * - tt
+     - 438.1
+     - 438.1
+     - 5079
+     - 4909
+     - 7.63
+     - 7.66
+   * - slow
+     - 359.6
+     - 359.6
+     - 4073
+     - 3950
+     - 6.64
+     - 6.68
+   * - fast
+     - 533.5
+     - 533.5
+     - 6435
+     - 6349
+     - 9.12
+     - 9.50
+
+Figures from ``signoff sim signoff/vilbiofront.toml model`` and ``noise`` at each
+corner, on 4140f93 with the pads and ESD, extracted leaves. The model's
+``en_nc_100hz_uv`` (the density through the non-contact electrode at 100 Hz) reads
+34.8, 28.5 and 42.3 uV/sqrt(Hz). The fit through 10 Hz and 100 Hz puts the density
+18% high at 1 Hz at tt (3.47 against 2.93 pA/sqrt(Hz)), where the non-contact
+electrode's |Z| is largest, so the model's non-contact integral reads 1.4 to 3.5% high
+(the 1 Hz figures are a calculation on the block run's spectrum). Through the dry
+contact the model reads 0.3 to 4% low. The pseudo-resistors at the summing nodes and
+the OTA gates are not in the model, which may account for it; this was not traced.
 
 The planted fault ``cb_wrong_pin`` wires the INN booster's Cb to INP in the
 channel netlist. No block run sees it, and the transistor gain moves to 41.50, 42.08

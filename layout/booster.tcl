@@ -3,28 +3,31 @@ source [file join [file dirname [info script]] mos_row.tcl]
 
 load booster
 set mim::unit [magic::gencell_makecell sg13g2::cap_cmim w 8.11 l 8.11 doports 0]
-set zero [magic::gencell_makecell sg13g2::cap_cmim w 3.1 l 3.1 doports 0]
 load booster
 units microns
 
 # DEVICES
-# Each series stack is one diffusion with its inner strips left open. The tail
-# stacks are split into an upper and a lower pair of fingers and placed as a
-# cross quad, A upper left over B lower left. Narrow devices get a gate contact
-# of half the gate length, because the full one comes within 0.18 um of their
-# widened strip contacts (M1.b).
+# Each series stack is one diffusion with its inner strips left open. Tail A is
+# split into an upper and a lower stack, and so is tail B. Narrow devices get a
+# gate contact of half the gate length, because the full one comes within
+# 0.18 um of their widened strip contacts (M1.b).
 set diode [mos::device sg13_lv_pmos 0.5 6 1 1]
-set load [mos::device sg13_lv_pmos 4.5 10 4 1]
+set load [mos::device sg13_lv_pmos 8.2 10 22 1]
 set load_cascode [mos::device sg13_lv_pmos 2.5 10 1 1]
 set switch_p [mos::device sg13_lv_pmos 0.5 0.13 1 1 viagate 0 set_y_to_guard 0.8]
-set servo [mos::device sg13_hv_pmos 5 5 1 1]
+set servo [mos::device sg13_hv_pmos 10 10 1 1]
+set mirror [mos::device sg13_hv_pmos 1 1 2 1]
 set switch_n [mos::device sg13_lv_nmos 0.5 0.13 1 0 viagate 0 set_y_to_guard 0.8]
 set pair_b [mos::device sg13_lv_nmos 2 2 1 1]
 set pair_a [mos::device sg13_lv_nmos 0.2 10 1 0 polycov 50 viagate 50]
 set sink [mos::device sg13_lv_nmos 0.6 4 1 1]
+set damping_pair [mos::device sg13_hv_nmos 1 1 2 1]
+set damping_tail [mos::device sg13_hv_nmos 3 10 2 1]
 set tail_cascode [mos::device sg13_lv_nmos 0.5 2 1 1]
-set tail_upper [mos::device sg13_lv_nmos 0.6 10 2 1]
-set tail_lower [mos::device sg13_lv_nmos 0.6 10 4 0]
+set tail_upper_a [mos::device sg13_lv_nmos 1.9 10 7 1]
+set tail_upper_b [mos::device sg13_lv_nmos 0.6 10 2 1]
+set tail_lower_a [mos::device sg13_lv_nmos 1.9 10 6 0]
+set tail_lower_b [mos::device sg13_lv_nmos 0.6 10 2 0]
 
 proc height {args} {
     set tallest 0
@@ -35,6 +38,11 @@ proc height {args} {
     return $tallest
 }
 proc width {device} {lassign [dict get $device outline] x1 - x2 -; return [expr {$x2 - $x1}]}
+
+# Centre of a device placed gap to the right of another one.
+proc beside {left x_left right gap} {
+    return [expr {$x_left + [width $left] / 2 + $gap + [width $right] / 2}]
+}
 
 # Strips of the narrow devices carry less Metal1 than M1.d asks, and open
 # strips less Metal2 than M2.d, so each gets a patch on its stub side.
@@ -67,18 +75,18 @@ proc riser {device x y up} {
 # of the row below last. X and G run only in the two channels around the servo
 # row, with a spare pitch between them.
 set h1 [height $diode $load $load_cascode]
-set h2 [height $switch_p $servo]
-set h3 [height $switch_n $pair_b $pair_a $sink]
-set h5 [height $tail_cascode $tail_upper]
-set h6 [height $tail_lower]
+set h2 [height $switch_p $servo $mirror]
+set h3 [height $switch_n $pair_b $pair_a $sink $damping_pair $damping_tail]
+set h5 [height $tail_cascode $tail_upper_a $tail_upper_b]
+set h6 [height $tail_lower_a $tail_lower_b]
 
 set channel_0 [mos::channel 0 {VBPBC VBPB Y}]
 set y1 [expr {[mos::bottom $channel_0] - $h1 / 2}]
-set channel_1 [mos::channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B}]
+set channel_1 [mos::channel [expr {$y1 - $h1 / 2}] {VDD XL2 Y X 0.8 G EN_B GD}]
 set y2 [expr {[mos::bottom $channel_1] - $h2 / 2}]
-set channel_2 [mos::channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY}]
+set channel_2 [mos::channel [expr {$y2 - $h2 / 2}] {VDD SB SBN G 0.8 X SA VBNY GD VPR}]
 set y3 [expr {[mos::bottom $channel_2] - $h3 / 2}]
-set channel_3 [mos::channel [expr {$y3 - $h3 / 2}] {EN Y SBN VSS VBNBC VBNB}]
+set channel_3 [mos::channel [expr {$y3 - $h3 / 2}] {EN Y SBN VSS VBNBC VBNB X GT GD}]
 set y5 [expr {[mos::bottom $channel_3] - $h5 / 2}]
 set channel_5 [mos::channel [expr {$y5 - $h5 / 2}] {SA TA2 TB2 SBN TA1B TB1B VSS}]
 set y6 [expr {[mos::bottom $channel_5] - $h6 / 2}]
@@ -87,45 +95,59 @@ set channel_6 [mos::channel [expr {$y6 - $h6 / 2}] {VBNB}]
 # Columns are set so that the stubs of X, G, SB and SBN from the servo row and
 # from the converter row meet on the same x.
 set x_switch 1.2
-set x_servo 7.92
 set x_pair_b 10.61
 set x_pair_a 20.72
+set x_servo [expr {$x_pair_a + [lindex [dict get $pair_a strips] 0] - [lindex [dict get $servo strips] 1]}]
+set x_mirror [beside $servo $x_servo $mirror 3.0]
 set x_sink 31.57
+set x_damping_pair [beside $sink $x_sink $damping_pair 3.0]
+set x_damping_tail [beside $damping_pair $x_damping_pair $damping_tail 1.5]
 set x_diode 4.16
 set x_load_cascode 29.69
-set x_load 58.61
-set x_tails 40.0
-set x_upper_a [expr {$x_tails - 11.85}]
-set x_upper_b [expr {$x_tails + 11.85}]
-set x_cascode_a [expr {$x_tails - 26.86}]
-set x_cascode_b [expr {$x_tails + 26.86}]
+set x_load [beside $load_cascode $x_load_cascode $load 2.0]
+set x_cascode_a 13.14
+set x_upper_a [beside $tail_cascode $x_cascode_a $tail_upper_a 2.0]
+set x_upper_b [beside $tail_upper_a $x_upper_a $tail_upper_b 2.0]
+set x_cascode_b [beside $tail_upper_b $x_upper_b $tail_cascode 2.0]
+set x_lower_b [expr {1.0 + [width $tail_lower_b] / 2}]
+set x_lower_a [beside $tail_lower_b $x_lower_b $tail_lower_a 2.0]
 
 set switch_p [riser $switch_p $x_switch $y2 1]
 set switch_n [riser $switch_n $x_switch $y3 0]
 
+set load_strips [concat XL2 [lrepeat 21 {}] VDD]
+set upper_a_strips [concat TA2 [lrepeat 6 {}] TA1B]
+set lower_a_strips [concat VSS [lrepeat 5 {}] TA1B]
+
 mos::row $diode $x_diode $y1 {Y VDD} {Y} $channel_1 $channel_0
 mos::row $load_cascode $x_load_cascode $y1 {X XL2} {VBPBC} $channel_1 $channel_0
-mos::row $load $x_load $y1 {XL2 {} {} {} VDD} {VBPB VBPB VBPB VBPB} $channel_1 $channel_0
+mos::row $load $x_load $y1 $load_strips [lrepeat 22 VBPB] $channel_1 $channel_0
 
 mos::row $switch_p $x_switch $y2 {SB SBN} {EN_B} $channel_2 $channel_1 1
 mos::row $servo $x_servo $y2 {VDD X} {G} $channel_2 $channel_1
+mos::row $mirror $x_mirror $y2 {GD VDD X} {GD GD} $channel_2 $channel_1
 
 mos::row $switch_n $x_switch $y3 {SB SBN} {EN} $channel_2 $channel_3 1
 mos::row $pair_b $x_pair_b $y3 {Y SBN} {X} $channel_3 $channel_2
 mos::row $pair_a $x_pair_a $y3 {X SA} {Y} $channel_2 $channel_3
 mos::row $sink $x_sink $y3 {Y VSS} {VBNY} $channel_3 $channel_2
+mos::row $damping_pair $x_damping_pair $y3 {X GT GD} {X G} $channel_3 $channel_2
+mos::row $damping_tail $x_damping_tail $y3 {GT {} VSS} {VPR VPR} $channel_3 $channel_2
 
 mos::row $tail_cascode $x_cascode_a $y5 {SA TA2} {VBNBC} $channel_5 $channel_3
-mos::row $tail_upper $x_upper_a $y5 {TA2 {} TA1B} {VBNB VBNB} $channel_5 $channel_3
-mos::row $tail_upper $x_upper_b $y5 {TB1B {} TB2} {VBNB VBNB} $channel_5 $channel_3
+mos::row $tail_upper_a $x_upper_a $y5 $upper_a_strips [lrepeat 7 VBNB] $channel_5 $channel_3
+mos::row $tail_upper_b $x_upper_b $y5 {TB1B {} TB2} {VBNB VBNB} $channel_5 $channel_3
 mos::row $tail_cascode $x_cascode_b $y5 {TB2 SBN} {VBNBC} $channel_5 $channel_3
-mos::row $tail_lower $x_tails $y6 {TB1B {} VSS {} TA1B} {VBNB VBNB VBNB VBNB} $channel_5 $channel_6
+mos::row $tail_lower_b $x_lower_b $y6 {TB1B {} VSS} {VBNB VBNB} $channel_5 $channel_6
+mos::row $tail_lower_a $x_lower_a $y6 $lower_a_strips [lrepeat 6 VBNB] $channel_5 $channel_6
 
 widen $load_cascode $x_load_cascode $y1 1 {X XL2}
-widen $load $x_load $y1 1 {XL2 {} {} {} VDD}
+widen $load $x_load $y1 1 $load_strips
 widen $pair_a $x_pair_a $y3 0 {X SA}
-foreach x [list $x_upper_a $x_upper_b] {widen $tail_upper $x $y5 1 {A {} B}}
-widen $tail_lower $x_tails $y6 0 {A {} B {} C}
+widen $tail_upper_a $x_upper_a $y5 1 $upper_a_strips
+widen $tail_upper_b $x_upper_b $y5 1 {A {} B}
+widen $tail_lower_a $x_lower_a $y6 0 $lower_a_strips
+widen $tail_lower_b $x_lower_b $y6 0 {A {} B}
 
 # FILTER ARRAY
 # CS is ten columns of twenty units above the core, both plates leaving at the
@@ -144,25 +166,11 @@ set y_g_bus [expr {$y_array - $mim::plate - 6.0}]
 set x_x 21.9
 set x_sa 25.94
 set x_g 37.5
-set spines [list VDD -1.0 VSS -2.2 Y -3.4 SBN -4.6 VBNB -5.8 X $x_x SA $x_sa G $x_g]
+set x_gd [expr {$x_mirror - 2.0}]
+set spines [list VDD -1.0 VSS -2.2 Y -3.4 SBN -4.6 VBNB -5.8 X $x_x SA $x_sa G $x_g GD $x_gd]
 lappend mos::span(VDD) $y_vdd_bus
 lappend mos::span(G) $y_g_bus
 mim::rect via4 [expr {$x_g - 0.3}] [expr {$y_g_bus - 0.7}] [expr {$x_g + 0.3}] [expr {$y_g_bus + 0.7}]
-
-# CZ
-# Cz sits over the load cascode, whose well is on VDD, with its bottom plate
-# tabbed to the X strap and its top plate to the G strap.
-set x_zero [expr {($x_x + $x_g) / 2}]
-box values [mim::um $x_zero] [mim::um $y1] [mim::um $x_zero] [mim::um $y1]
-getcell $zero child 0 0
-mim::rect m5 [expr {$x_x - 0.5}] [expr {$y1 - 0.5}] [expr {$x_zero - 2.0}] [expr {$y1 + 0.5}]
-mim::rect via4 [expr {$x_x - 0.3}] [expr {$y1 - 0.3}] [expr {$x_x + 0.3}] [expr {$y1 + 0.3}]
-mim::rect m6 $x_zero [expr {$y1 - 1.0}] [expr {$x_g + 1.0}] [expr {$y1 + 1.0}]
-mim::rect m5 [expr {$x_g - 0.8}] [expr {$y1 - 0.8}] [expr {$x_g + 0.8}] [expr {$y1 + 0.8}]
-mim::rect via5 [expr {$x_g - 0.5}] [expr {$y1 - 0.5}] [expr {$x_g + 0.5}] [expr {$y1 + 0.5}]
-mim::rect via4 [expr {$x_g - 0.3}] [expr {$y1 - 0.3}] [expr {$x_g + 0.3}] [expr {$y1 + 0.3}]
-lappend mos::span(X) $y1
-lappend mos::span(G) $y1
 
 # RINGS
 mos::tie VDD $diode $x_diode $y1 -1.0
@@ -170,24 +178,28 @@ mos::bridge $diode $x_diode $load_cascode $x_load_cascode $y1
 mos::bridge $load_cascode $x_load_cascode $load $x_load $y1
 mos::tie VDD $switch_p $x_switch $y2 -1.0
 mos::bridge $switch_p $x_switch $servo $x_servo $y2
+mos::bridge $servo $x_servo $mirror $x_mirror $y2
 mos::tie VSS $switch_n $x_switch $y3 -2.2
 mos::bridge $switch_n $x_switch $pair_b $x_pair_b $y3
 mos::bridge $pair_b $x_pair_b $pair_a $x_pair_a $y3
 mos::bridge $pair_a $x_pair_a $sink $x_sink $y3
+mos::bridge $sink $x_sink $damping_pair $x_damping_pair $y3
+mos::bridge $damping_pair $x_damping_pair $damping_tail $x_damping_tail $y3
 mos::tie VSS $tail_cascode $x_cascode_a $y5 -2.2
-mos::bridge $tail_cascode $x_cascode_a $tail_upper $x_upper_a $y5
-mos::bridge $tail_upper $x_upper_a $tail_upper $x_upper_b $y5
-mos::bridge $tail_upper $x_upper_b $tail_cascode $x_cascode_b $y5
-mos::tie VSS $tail_lower $x_tails $y6 -2.2
+mos::bridge $tail_cascode $x_cascode_a $tail_upper_a $x_upper_a $y5
+mos::bridge $tail_upper_a $x_upper_a $tail_upper_b $x_upper_b $y5
+mos::bridge $tail_upper_b $x_upper_b $tail_cascode $x_cascode_b $y5
+mos::tie VSS $tail_lower_b $x_lower_b $y6 -2.2
+mos::bridge $tail_lower_b $x_lower_b $tail_lower_a $x_lower_a $y6
 mos::wire $spines
 
 # PINS
 # The array labels VDD on its bus.
-foreach net {X SA SB EN EN_B G VBNB VBNBC VBPB VBPBC VBNY VSS} {mos::pin $net $spines}
+foreach net {X SA SB EN EN_B G VBNB VBNBC VBPB VBPBC VBNY VPR VSS} {mos::pin $net $spines}
 
 select top cell
 lassign [box size] width height
 puts "booster: [box values] um, area [format %.0f [expr {$width * $height}]] um2"
-writeall force booster $mim::unit $zero {*}[lsort -unique $mos::cells]
+writeall force booster $mim::unit {*}[lsort -unique $mos::cells]
 gds write booster.gds
 quit -noprompt

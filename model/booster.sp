@@ -20,8 +20,8 @@ vpin_n on_n vpin dc 0 ac 0.5 180
 xcap_on on_p on_n xp_on xn_on sap_on sbp_on san_on sbn_on cap_booster
 xrs_p_on gp_on xp_on set set_b vpr 0 pseudo_res
 xrs_n_on gn_on xn_on set set_b vpr 0 pseudo_res
-xbst_p_on xp_on sap_on sbp_on en en_b gp_on vbnb vbnbc vbpb vbpbc iref vdd 0 booster
-xbst_n_on xn_on san_on sbn_on en en_b gn_on vbnb vbnbc vbpb vbpbc iref vdd 0 booster
+xbst_p_on xp_on sap_on sbp_on en en_b gp_on vbnb vbnbc vbpb vbpbc iref vpr vdd 0 booster
+xbst_n_on xn_on san_on sbn_on en en_b gn_on vbnb vbnbc vbpb vbpbc iref vpr vdd 0 booster
 lg_p_on gp_on xp_on 1e15
 lg_n_on gn_on xn_on 1e15
 
@@ -31,8 +31,8 @@ vpin_n_off off_n vpin dc 0 ac 0.5 180
 xcap_off off_p off_n xp_off xn_off sap_off sbp_off san_off sbn_off cap_booster
 xrs_p_off gp_off xp_off set set_b vpr 0 pseudo_res
 xrs_n_off gn_off xn_off set set_b vpr 0 pseudo_res
-xbst_p_off xp_off sap_off sbp_off 0 vdd gp_off vbnb vbnbc vbpb vbpbc iref vdd 0 booster
-xbst_n_off xn_off san_off sbn_off 0 vdd gn_off vbnb vbnbc vbpb vbpbc iref vdd 0 booster
+xbst_p_off xp_off sap_off sbp_off 0 vdd gp_off vbnb vbnbc vbpb vbpbc iref vpr vdd 0 booster
+xbst_n_off xn_off san_off sbn_off 0 vdd gn_off vbnb vbnbc vbpb vbpbc iref vpr vdd 0 booster
 lg_p_off gp_off xp_off 1e15
 lg_n_off gn_off xn_off 1e15
 
@@ -44,7 +44,7 @@ lx x_dc xp_on 1e15
 cx x_dc 0 1
 xcap_x 0 0 0 0 sa_x sb_x 0 0 cap_booster
 xrs_x g_x x_drive set set_b vpr 0 pseudo_res
-xbst_x x_drive sa_x sb_x en en_b g_x vbnb vbnbc vbpb vbpbc iref vdd 0 booster
+xbst_x x_drive sa_x sb_x en en_b g_x vbnb vbnbc vbpb vbpbc iref vpr vdd 0 booster
 lg_x g_x x_drive 1e15
 
 .control

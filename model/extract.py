@@ -19,7 +19,8 @@ C_ELECTRODE = 20e-12
 TONE = sinefit.TONE
 FIT_PERIODS = sinefit.TRAN_PERIODS
 MODEL_FIGURES = ["gain_mid_db", "f_upper_khz", "f_lower_hz", "cnet_diff_pf", "cnet_cm_pf", "cnet_se_pf",
-                 "gpin_diff_ns", "gpin_cm_ns", "en_100hz_nv", "vn_ota_uvrms"]
+                 "gpin_diff_ns", "gpin_cm_ns", "en_100hz_nv", "vn_ota_uvrms", "en_nc_100hz_uv",
+                 "in_100hz_model_fa", "vn_nc_model_uvrms", "vn_dry_model_uvrms"]
 
 
 class ModelError(Exception):
@@ -151,8 +152,17 @@ def noise_fit(frequency, density, low=10.0, high=2e3):
     power_high = np.interp(math.log10(high), np.log10(frequency), density ** 2)
     white = (power_high * high - power_low * low) / (high - low)
     if not white > 0:
-        raise ModelError("input noise has no white floor below 2 kHz")
+        raise ModelError(f"noise has no white floor below {high:g} Hz")
     return math.sqrt(white), (power_low - white) * low / white
+
+
+def pin_noise_parameters(folder):
+    """White level and flicker corner of the pins' differential short-circuit current,
+    through its density at 10 Hz and 100 Hz."""
+    noise = table(os.path.join(folder, "pin_noise.txt"))
+    frequency = sinefit.column(noise, "frequency", "pin_noise.txt")
+    density = sinefit.column(noise, "onoise_spectrum", "pin_noise.txt")
+    return noise_fit(frequency, density, low=10.0, high=100.0)
 
 
 def icmfb_pole(real, imaginary):
@@ -164,7 +174,7 @@ def icmfb_pole(real, imaginary):
     return gain.real * (1 + ratio ** 2), TONE / ratio
 
 
-def model_parameters(caps, ota, icmfb, pin, booster, ota_fit):
+def model_parameters(caps, ota, icmfb, pin, booster, ota_fit, pin_noise):
     summing_parasitic = caps["csum_pf"] - caps["cin_pf"] - caps["cf_pf"] - caps["cc_pf"] - caps["ccm_pf"]
     gate_coupling = caps["cc_pf"] * (1 - ota_fit["coupling"])
     h_icm, f_icm = icmfb_pole(icmfb["h_icmfb_re"], icmfb["h_icmfb_im"])
@@ -189,6 +199,7 @@ def model_parameters(caps, ota, icmfb, pin, booster, ota_fit):
         "C_BST_OFF_DIFF": booster["c_off_diff_pf"] * pf, "G_BST_OFF_DIFF": booster["g_off_diff_ns"] * ns,
         "C_BST_OFF_CM": booster["c_off_cm_pf"] * pf, "G_BST_OFF_CM": booster["g_off_cm_ns"] * ns,
         "EN_WHITE": white, "F_FLICKER": corner,
+        "IN_WHITE": pin_noise[0], "F_IN_FLICKER": pin_noise[1],
     }
 
 
@@ -252,7 +263,9 @@ def main():
     booster = simulate("model/booster.sp", workdir, header, netlist,
                        ["c_on_diff_pf", "g_on_diff_ns", "c_on_cm_pf", "g_on_cm_ns", "c_off_diff_pf",
                         "g_off_diff_ns", "c_off_cm_pf", "g_off_cm_ns", "r_mohm"])
-    parameters = model_parameters(caps, ota, icmfb, pin, booster, ota_fit)
+    pin_currents = simulate("model/pin_noise.sp", workdir, header, netlist, ["isc_diff_10hz_fa", "isc_diff_100hz_fa"])
+    pin_noise = pin_noise_parameters(os.path.join(workdir, "pin_noise"))
+    parameters = model_parameters(caps, ota, icmfb, pin, booster, ota_fit, pin_noise)
 
     # MODEL AND TRANSISTORS
     model = run_model(parameters, workdir)
@@ -266,6 +279,8 @@ def main():
         "cneg_pf": -booster["c_on_diff_pf"], "r_mohm": booster["r_mohm"],
         "cin_pf": caps["cin_pf"], "cf_pf": caps["cf_pf"],
         "en_white_nv": parameters["EN_WHITE"] * 1e9, "f_flicker_hz": parameters["F_FLICKER"],
+        "isc_diff_10hz_fa": pin_currents["isc_diff_10hz_fa"], "isc_diff_100hz_fa": pin_currents["isc_diff_100hz_fa"],
+        "in_white_fa": parameters["IN_WHITE"] * 1e15, "f_in_flicker_hz": parameters["F_IN_FLICKER"],
     }
     printed.update({name: model[name] for name in MODEL_FIGURES})
     printed["gain_nc_model_db"] = model["gain_nc_model_db"]

@@ -9,6 +9,8 @@ module model_tb;
     localparam real RUN = 0.3;          // s
     localparam real RECORD = 0.1;       // s, at the end of the run
     localparam real PI = 3.14159265358979;
+    localparam real R_DRY = 1e6;        // Ohm, dry contact as in the noise bench
+    localparam real C_DRY = 10e-9;      // F
 
     logic clk = 1'b0;
     real src_p, src_n, pin_p, pin_n, out_p, out_n;
@@ -63,6 +65,11 @@ module model_tb;
         $display("gpin_cm_ns = %.6f", dut.gpin_cm * 1e9);
         $display("en_100hz_nv = %.6f", $sqrt(dut.noise_density(100.0)) * 1e9);
         $display("vn_ota_uvrms = %.6f", dut.noise_rms(1.0, 10e3) * 1e6);
+        $display("en_nc_100hz_uv = %.6f", $sqrt(dut.electrode_noise_density(100.0, dut.R_EL, dut.C_EL)) * 1e6);
+        $display("in_100hz_model_fa = %.6f", $sqrt(dut.electrode_noise_density(100.0, dut.R_EL, dut.C_EL))
+                 / dut.electrode_impedance(100.0, dut.R_EL, dut.C_EL) * 1e15);
+        $display("vn_nc_model_uvrms = %.6f", dut.electrode_noise_rms(1.0, 10e3, dut.R_EL, dut.C_EL) * 1e6);
+        $display("vn_dry_model_uvrms = %.6f", dut.electrode_noise_rms(1.0, 10e3, R_DRY, C_DRY) * 1e6);
         $finish;
     end
 

@@ -16,13 +16,13 @@ vhold_n hold_n 0 0
 vtin tin vcm 0
 
 * PIN LOADS
-* The test switches, the pin's own pseudo-resistor and the wire, at the pin's DC,
-* with the other pin held at VPIN.
+* The test switches, the pin's own pseudo-resistor, the wire, the pad and its ESD
+* pair, at the pin's DC, with the other pin held at VPIN.
 vpin_drive pin vpin dc 0 ac 1
-xinject tin pin inn vpin inj_p inj_n hold_p hold_n bst_en rst_n set set_b en en_b vdd 0 test_inject
+xinject tin pin inn vpin inj_p inj_n hold_p hold_n bst_en rst_n set set_b en_p en_p_b en_n en_n_b vdd 0 test_inject
 xrp pin vpin set set_b vpr 0 pseudo_res
 vinn_hold inn vpin 0
-xwire pin inn 0 0 0 0 0 0 0 wire_loads
+xwire pin inn 0 0 0 0 0 0 vdd 0 wire_loads
 
 * FEEDBACK PSEUDO-RESISTOR
 * Rf at zero bias, from 1 mV either side of VCM, where the summing nodes and the

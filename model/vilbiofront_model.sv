@@ -40,6 +40,8 @@ module vilbiofront_model #(
     // INPUT NOISE
     parameter real EN_WHITE = 40e-9,    // V/sqrt(Hz), input referred
     parameter real F_FLICKER = 100.0,   // Hz, flicker corner
+    parameter real IN_WHITE = 0.3e-12,  // A/sqrt(Hz), pin current, differential, booster on
+    parameter real F_IN_FLICKER = 150.0, // Hz, its flicker corner
 
     parameter real F_TONE = 100.0       // Hz, where the pin admittance is taken
 ) (
@@ -136,6 +138,36 @@ module vilbiofront_model #(
 
     function automatic real noise_rms(input real f_low, input real f_high);
         noise_rms = EN_WHITE * $sqrt((f_high - f_low) + F_FLICKER * $ln(f_high / f_low));
+    endfunction
+
+    // NOISE THROUGH AN ELECTRODE
+    // The pins' differential short-circuit current i_n^2(f) = IN_WHITE^2 (1 + F_IN_FLICKER / f)
+    // flows through the electrode, |Z|^2 = r^2 / (1 + (f/f_el)^2) with f_el = 1/(2 pi r c),
+    // and adds i_n^2 |Z|^2 to e_n^2 at the source.
+    function automatic real current_density(input real f);
+        current_density = IN_WHITE * IN_WHITE * (1.0 + F_IN_FLICKER / f);
+    endfunction
+
+    function automatic real electrode_impedance(input real f, input real r, input real c);
+        real x;
+        x = 2.0 * PI * f * r * c;
+        electrode_impedance = r / $sqrt(1.0 + x * x);
+    endfunction
+
+    function automatic real electrode_noise_density(input real f, input real r, input real c);
+        real z;
+        z = electrode_impedance(f, r, c);
+        electrode_noise_density = noise_density(f) + current_density(f) * z * z;
+    endfunction
+
+    function automatic real electrode_noise_rms(input real f_low, input real f_high, input real r, input real c);
+        real f_el, white, flicker;
+        f_el = 1.0 / (2.0 * PI * r * c);
+        white = f_el * ($atan(f_high / f_el) - $atan(f_low / f_el));
+        flicker = $ln(f_high / f_low)
+                  - 0.5 * $ln((1.0 + (f_high / f_el) ** 2) / (1.0 + (f_low / f_el) ** 2));
+        electrode_noise_rms = $sqrt(noise_rms(f_low, f_high) ** 2
+                                    + IN_WHITE * IN_WHITE * r * r * (white + F_IN_FLICKER * flicker));
     endfunction
 
     // TIME STEP

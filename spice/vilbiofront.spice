@@ -34,13 +34,13 @@ xrp_n INN VPIN SET SET_B VPR VSS pseudo_res
 xrs_p GP XP SET SET_B VPR VSS pseudo_res
 xrs_n GN XN SET SET_B VPR VSS pseudo_res
 xcap_booster INP INN XP XN SAP SBP SAN SBN cap_booster
-xbooster_p XP SAP SBP EN EN_B GP VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
-xbooster_n XN SAN SBN EN EN_B GN VBNB VBNBC VBPB VBPBC IREF VDD VSS booster
+xbooster_p XP SAP SBP EN_P EN_P_B GP VBNB VBNBC VBPB VBPBC IREF VPR VDD VSS booster
+xbooster_n XN SAN SBN EN_N EN_N_B GN VBNB VBNBC VBPB VBPBC IREF VPR VDD VSS booster
 
 * TEST INJECTION
-xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN EN_B VDD VSS test_inject
+xtest_inject TIN INP INN VPIN INJ_P INJ_N HOLD_P HOLD_N BST_EN RST_N SET SET_B EN_P EN_P_B EN_N EN_N_B VDD VSS test_inject
 
 * WIRE LOADS
-xwire_loads INP INN INP_S INN_S OUTP OUTN XP XN VSS wire_loads
+xwire_loads INP INN INP_S INN_S OUTP OUTN XP XN VDD VSS wire_loads
 
 .ends

@@ -154,6 +154,27 @@ class NoiseTest(unittest.TestCase):
             extract.noise_fit(frequency, 1e-6 / frequency)
 
 
+class PinNoiseTest(unittest.TestCase):
+    def test_white_and_corner_from_the_block_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            frequency = np.logspace(0, 4, 81)
+            write_wrdata(os.path.join(folder, "pin_noise.txt"), {
+                "frequency": frequency, "onoise_spectrum": 270e-15 * np.sqrt(1 + 160.0 / frequency),
+            })
+            white, corner = extract.pin_noise_parameters(folder)
+        self.assertAlmostEqual(white / 270e-15, 1.0, delta=1e-3)
+        self.assertAlmostEqual(corner / 160.0, 1.0, delta=1e-2)
+
+    def test_steeper_than_flicker_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            frequency = np.logspace(0, 4, 81)
+            write_wrdata(os.path.join(folder, "pin_noise.txt"), {
+                "frequency": frequency, "onoise_spectrum": 1e-12 / frequency,
+            })
+            with self.assertRaises(extract.ModelError):
+                extract.pin_noise_parameters(folder)
+
+
 class IcmfbTest(unittest.TestCase):
     def test_known_pole(self):
         value = -571.0 / (1 + 1j * 100.0 / 332.0)

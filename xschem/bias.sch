@@ -325,13 +325,13 @@ C {devices/lab_pin.sym} 3260 1560 0 1 {name=l352 lab=VSS}
 T {w=0.15u l=5u ng=1} 3340 1530 0 0 0.25 0.25 {layer=13}
 T {series: L 55u} 3340 1544 0 0 0.25 0.25 {}
 T {BOOSTER TAIL GATES} 4020 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 4100 200 0 0 {name=MB1 model=sg13_lv_pmos w=0.2u l=2u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
+C {symbols/pmos.sym} 4100 200 0 0 {name=MB1 model=sg13_lv_pmos w=0.2u l=5u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
 C {devices/lab_pin.sym} 4120 230 0 0 {name=l113 lab=VBNBC}
 C {devices/lab_pin.sym} 4080 200 0 0 {name=l114 lab=VBPT}
 C {devices/lab_pin.sym} 4120 170 0 1 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 4120 200 0 1 {name=l116 lab=VDD}
-T {w=0.2u l=2u ng=1} 4200 170 0 0 0.25 0.25 {layer=13}
-T {20 nA, 1/5 of the PMOS unit} 4200 184 0 0 0.25 0.25 {}
+T {w=0.2u l=5u ng=1} 4200 170 0 0 0.25 0.25 {layer=13}
+T {about 8 nA: the booster current is held low for its current noise, inside the r window} 4200 184 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 4100 320 0 0 {name=MB2 model=sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {devices/lab_pin.sym} 4120 290 0 1 {name=l117 lab=VBNBC}
 C {devices/lab_pin.sym} 4080 320 0 0 {name=l118 lab=VBNBC}
@@ -369,20 +369,13 @@ C {devices/lab_pin.sym} 4540 290 0 1 {name=l135 lab=VBPB}
 C {devices/lab_pin.sym} 4540 320 0 1 {name=l136 lab=VDD}
 T {w=8u l=0.5u ng=1} 4620 290 0 0 0.25 0.25 {layer=13}
 T {small VSG: headroom for load cascode and tail copy} 4620 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 440 0 0 {name=MB7 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=B2C}
+C {symbols/pmos.sym} 4520 440 0 0 {name=MB7[21:0] model=sg13_lv_pmos w=8.63u l=10u ng=1 as=2.934e-12 ad=2.934e-12 ps=1.794e-05 pd=1.794e-05}
+C {devices/lab_pin.sym} 4540 410 0 0 {name=l369 lab=BR[21:1],VDD}
 C {devices/lab_pin.sym} 4500 440 0 0 {name=l370 lab=VBPB}
-C {devices/lab_pin.sym} 4540 470 0 0 {name=l371 lab=VBPB}
+C {devices/lab_pin.sym} 4540 470 0 0 {name=l371 lab=VBPB,BR[21:1]}
 C {devices/lab_pin.sym} 4540 440 0 1 {name=l372 lab=VDD}
-T {w=5u l=10u ng=1} 4620 410 0 0 0.25 0.25 {layer=13}
-T {load replica, four in series like the booster X load} 4620 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 4520 560 0 0 {name=MB8 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {devices/lab_pin.sym} 4540 530 0 0 {name=l381 lab=VDD}
-C {devices/lab_pin.sym} 4500 560 0 0 {name=l382 lab=VBPB}
-C {devices/lab_pin.sym} 4540 590 0 0 {name=l383 lab=B2}
-C {devices/lab_pin.sym} 4540 560 0 1 {name=l384 lab=VDD}
-T {w=5u l=10u ng=1} 4620 530 0 0 0.25 0.25 {layer=13}
-T {load replica, top device} 4620 544 0 0 0.25 0.25 {}
+T {22 x w=8.63u l=10u ng=1 in series} 4620 410 0 0 0.25 0.25 {layer=13}
+T {load replica, the booster X load's stack at 1/0.95 of its width} 4620 424 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 5020 200 0 0 {name=MB9 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
 C {devices/lab_pin.sym} 5040 170 0 1 {name=l357 lab=B1B}
 C {devices/lab_pin.sym} 5000 200 0 0 {name=l358 lab=VBNB}
@@ -397,48 +390,13 @@ C {devices/lab_pin.sym} 5040 350 0 0 {name=l363 lab=B1B}
 C {devices/lab_pin.sym} 5040 320 0 1 {name=l364 lab=VSS}
 T {w=0.6u l=10u ng=1} 5120 290 0 0 0.25 0.25 {layer=13}
 T {series} 5120 304 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 5520 440 0 0 {name=MB11 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {devices/lab_pin.sym} 5540 410 0 0 {name=l373 lab=B2}
-C {devices/lab_pin.sym} 5500 440 0 0 {name=l374 lab=VBPB}
-C {devices/lab_pin.sym} 5540 470 0 0 {name=l375 lab=B2B}
-C {devices/lab_pin.sym} 5540 440 0 1 {name=l376 lab=VDD}
-T {w=5u l=10u ng=1} 5620 410 0 0 0.25 0.25 {layer=13}
-T {series} 5620 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 5520 560 0 0 {name=MB12 model=sg13_lv_pmos w=5u l=10u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {devices/lab_pin.sym} 5540 530 0 0 {name=l377 lab=B2B}
-C {devices/lab_pin.sym} 5500 560 0 0 {name=l378 lab=VBPB}
-C {devices/lab_pin.sym} 5540 590 0 0 {name=l379 lab=B2C}
-C {devices/lab_pin.sym} 5540 560 0 1 {name=l380 lab=VDD}
-T {w=5u l=10u ng=1} 5620 530 0 0 0.25 0.25 {layer=13}
-T {series} 5620 544 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 6020 200 0 0 {name=ML4 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 6040 170 0 1 {name=l900 lab=L4}
+C {symbols/nmos.sym} 6020 200 0 0 {name=ML[12:0] model=sg13_lv_nmos w=1.9u l=10u ng=1 as=6.46e-13 ad=6.46e-13 ps=4.48e-06 pd=4.48e-06}
+C {devices/lab_pin.sym} 6040 170 0 1 {name=l900 lab=L4,LT[12:1]}
 C {devices/lab_pin.sym} 6000 200 0 0 {name=l901 lab=VBNB}
-C {devices/lab_pin.sym} 6040 230 0 0 {name=l902 lab=L3}
+C {devices/lab_pin.sym} 6040 230 0 0 {name=l902 lab=LT[12:1],VSS}
 C {devices/lab_pin.sym} 6040 200 0 1 {name=l903 lab=VSS}
-T {w=0.6u l=10u ng=1} 6120 170 0 0 0.25 0.25 {layer=13}
-T {tail copy, four in series like the booster tails} 6120 184 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 6020 320 0 0 {name=ML3 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 6040 290 0 1 {name=l904 lab=L3}
-C {devices/lab_pin.sym} 6000 320 0 0 {name=l905 lab=VBNB}
-C {devices/lab_pin.sym} 6040 350 0 0 {name=l906 lab=L2}
-C {devices/lab_pin.sym} 6040 320 0 1 {name=l907 lab=VSS}
-T {w=0.6u l=10u ng=1} 6120 290 0 0 0.25 0.25 {layer=13}
-T {series} 6120 304 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 6020 440 0 0 {name=ML2 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 6040 410 0 1 {name=l908 lab=L2}
-C {devices/lab_pin.sym} 6000 440 0 0 {name=l909 lab=VBNB}
-C {devices/lab_pin.sym} 6040 470 0 0 {name=l910 lab=L1}
-C {devices/lab_pin.sym} 6040 440 0 1 {name=l911 lab=VSS}
-T {w=0.6u l=10u ng=1} 6120 410 0 0 0.25 0.25 {layer=13}
-T {series} 6120 424 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 6020 560 0 0 {name=ML1 model=sg13_lv_nmos w=0.6u l=10u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 6040 530 0 1 {name=l912 lab=L1}
-C {devices/lab_pin.sym} 6000 560 0 0 {name=l913 lab=VBNB}
-C {devices/lab_pin.sym} 6040 590 0 0 {name=l914 lab=VSS}
-C {devices/lab_pin.sym} 6040 560 0 1 {name=l915 lab=VSS}
-T {w=0.6u l=10u ng=1} 6120 530 0 0 0.25 0.25 {layer=13}
-T {series, bottom device} 6120 544 0 0 0.25 0.25 {}
+T {13 x w=1.9u l=10u ng=1 in series} 6120 170 0 0 0.25 0.25 {layer=13}
+T {tail copy, the booster tail A stack} 6120 184 0 0 0.25 0.25 {}
 C {symbols/pmos_hv.sym} 8080 320 0 0 {name=MPR1 model=sg13_hv_pmos w=0.3u l=10u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 8100 290 0 1 {name=l353 lab=VDD}
 C {devices/lab_pin.sym} 8060 320 0 0 {name=l354 lab=VBP}

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 220 330 0 0 {name=l3 lab=XN}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l4 lab=INN}
 T {200 x 100 fF} 320 330 0 0 0.25 0.25 {layer=13}
 T {Cb 20 pF, bottom plate on the pin, 1.6 times Cneg (the plan asks twice)} 320 344 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 220 520 0 0 {name=CNP[79:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
+C {sg13g2_pr/cap_cmim.sym} 220 520 0 0 {name=CNP[80:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l5 lab=SAP}
 C {devices/lab_pin.sym} 220 550 0 0 {name=l6 lab=SBP}
-T {80 x 100 fF} 320 490 0 0 0.25 0.25 {layer=13}
-T {Cn 8.0 pF, Cneg = Cb Cn/(Cb - Cn), centred on the extracted C_net of the three drives at tt} 320 504 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 220 680 0 0 {name=CNN[79:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
+T {81 x 100 fF} 320 490 0 0 0.25 0.25 {layer=13}
+T {Cn 8.1 pF, Cneg = Cb Cn/(Cb - Cn), centred on the extracted C_net of the three drives and three corners, pads and ESD included} 320 504 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 220 680 0 0 {name=CNN[80:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l7 lab=SAN}
 C {devices/lab_pin.sym} 220 710 0 0 {name=l8 lab=SBN}
-T {80 x 100 fF} 320 650 0 0 0.25 0.25 {layer=13}
-T {Cn 8.0 pF, Cneg = Cb Cn/(Cb - Cn), centred on the extracted C_net of the three drives at tt} 320 664 0 0 0.25 0.25 {}
+T {81 x 100 fF} 320 650 0 0 0.25 0.25 {layer=13}
+T {Cn 8.1 pF, Cneg = Cb Cn/(Cb - Cn), centred on the extracted C_net of the three drives and three corners, pads and ESD included} 320 664 0 0 0.25 0.25 {}

@@ -17,10 +17,12 @@ C {devices/iopin.sym} 0 400 0 0 {name=p9 lab=BST_EN}
 C {devices/iopin.sym} 0 440 0 0 {name=p10 lab=RST_N}
 C {devices/iopin.sym} 0 480 0 0 {name=p11 lab=SET}
 C {devices/iopin.sym} 0 520 0 0 {name=p12 lab=SET_B}
-C {devices/iopin.sym} 0 560 0 0 {name=p13 lab=EN}
-C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=EN_B}
-C {devices/iopin.sym} 0 640 0 0 {name=p15 lab=VDD}
-C {devices/iopin.sym} 0 680 0 0 {name=p16 lab=VSS}
+C {devices/iopin.sym} 0 560 0 0 {name=p13 lab=EN_P}
+C {devices/iopin.sym} 0 600 0 0 {name=p14 lab=EN_P_B}
+C {devices/iopin.sym} 0 640 0 0 {name=p15 lab=EN_N}
+C {devices/iopin.sym} 0 680 0 0 {name=p16 lab=EN_N_B}
+C {devices/iopin.sym} 0 720 0 0 {name=p17 lab=VDD}
+C {devices/iopin.sym} 0 760 0 0 {name=p18 lab=VSS}
 T {INJECTION CAPACITOR} 160 80 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 240 200 0 0 {name=CJ[9:0] model=cap_cmim w=8.11e-06 l=8.11e-06 m=1}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l1 lab=TIN}
@@ -254,7 +256,9 @@ C {devices/lab_pin.sym} 3080 770 0 1 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 3080 800 0 1 {name=l148 lab=VDD}
 T {w=0.6u l=0.13u ng=1} 3160 770 0 0 0.25 0.25 {layer=13}
 T {logic inverter} 3160 784 0 0 0.25 0.25 {}
-T {BOOSTER ENABLE} 3460 80 0 0 0.35 0.35 {layer=4}
+T {BOOSTER ENABLE
+A booster stays off while its pin is held, because near the output rails it over-cancels
+that pin, which the hold switch holds through about 10 MOhm only.} 3460 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 3560 200 0 0 {name=MDAN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {devices/lab_pin.sym} 3580 170 0 1 {name=l149 lab=ENI}
 C {devices/lab_pin.sym} 3540 200 0 0 {name=l150 lab=BST_EN}
@@ -270,59 +274,115 @@ C {devices/lab_pin.sym} 3580 320 0 1 {name=l156 lab=VDD}
 T {w=0.6u l=0.13u ng=1} 3660 290 0 0 0.25 0.25 {layer=13}
 T {logic inverter} 3660 304 0 0 0.25 0.25 {}
 C {symbols/nmos.sym} 3560 440 0 0 {name=MDBN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 3580 410 0 1 {name=l157 lab=EN}
-C {devices/lab_pin.sym} 3540 440 0 0 {name=l158 lab=ENI}
-C {devices/lab_pin.sym} 3580 470 0 0 {name=l159 lab=VSS}
-C {devices/lab_pin.sym} 3580 440 0 1 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 3580 410 0 1 {name=l189 lab=EN_P}
+C {devices/lab_pin.sym} 3540 440 0 0 {name=l190 lab=ENI}
+C {devices/lab_pin.sym} 3580 470 0 0 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 3580 440 0 1 {name=l192 lab=VSS}
 T {w=0.3u l=0.13u ng=1} 3660 410 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 3660 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3560 560 0 0 {name=MDBP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 3580 590 0 0 {name=l161 lab=EN}
-C {devices/lab_pin.sym} 3540 560 0 0 {name=l162 lab=ENI}
-C {devices/lab_pin.sym} 3580 530 0 1 {name=l163 lab=VDD}
-C {devices/lab_pin.sym} 3580 560 0 1 {name=l164 lab=VDD}
-T {w=0.6u l=0.13u ng=1} 3660 530 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 3660 544 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 3560 680 0 0 {name=MDCN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 3580 650 0 1 {name=l165 lab=EN_B}
-C {devices/lab_pin.sym} 3540 680 0 0 {name=l166 lab=EN}
-C {devices/lab_pin.sym} 3580 710 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 3580 680 0 1 {name=l168 lab=VSS}
-T {w=0.3u l=0.13u ng=1} 3660 650 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 3660 664 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3560 800 0 0 {name=MDCP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 3580 830 0 0 {name=l169 lab=EN_B}
-C {devices/lab_pin.sym} 3540 800 0 0 {name=l170 lab=EN}
-C {devices/lab_pin.sym} 3580 770 0 1 {name=l171 lab=VDD}
-C {devices/lab_pin.sym} 3580 800 0 1 {name=l172 lab=VDD}
-T {w=0.6u l=0.13u ng=1} 3660 770 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 3660 784 0 0 0.25 0.25 {}
-T {SETTLE COMMAND} 3840 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 3920 200 0 0 {name=MDDN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 3940 170 0 1 {name=l173 lab=SET}
-C {devices/lab_pin.sym} 3900 200 0 0 {name=l174 lab=RST_N}
-C {devices/lab_pin.sym} 3940 230 0 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 3940 200 0 1 {name=l176 lab=VSS}
-T {w=0.3u l=0.13u ng=1} 4020 170 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 4020 184 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3920 320 0 0 {name=MDDP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 3940 350 0 0 {name=l177 lab=SET}
-C {devices/lab_pin.sym} 3900 320 0 0 {name=l178 lab=RST_N}
-C {devices/lab_pin.sym} 3940 290 0 1 {name=l179 lab=VDD}
-C {devices/lab_pin.sym} 3940 320 0 1 {name=l180 lab=VDD}
-T {w=0.6u l=0.13u ng=1} 4020 290 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 4020 304 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 3920 440 0 0 {name=MDEN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {devices/lab_pin.sym} 3940 410 0 1 {name=l181 lab=SET_B}
-C {devices/lab_pin.sym} 3900 440 0 0 {name=l182 lab=SET}
-C {devices/lab_pin.sym} 3940 470 0 0 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 3940 440 0 1 {name=l184 lab=VSS}
-T {w=0.3u l=0.13u ng=1} 4020 410 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 4020 424 0 0 0.25 0.25 {}
-C {symbols/pmos.sym} 3920 560 0 0 {name=MDEP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 3940 590 0 0 {name=l185 lab=SET_B}
-C {devices/lab_pin.sym} 3900 560 0 0 {name=l186 lab=SET}
-C {devices/lab_pin.sym} 3940 530 0 1 {name=l187 lab=VDD}
-C {devices/lab_pin.sym} 3940 560 0 1 {name=l188 lab=VDD}
-T {w=0.6u l=0.13u ng=1} 4020 530 0 0 0.25 0.25 {layer=13}
-T {logic inverter} 4020 544 0 0 0.25 0.25 {}
+T {NOR: INP booster off while INN is injected} 3660 424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3560 560 0 0 {name=MDBM model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 3580 530 0 1 {name=l193 lab=EN_P}
+C {devices/lab_pin.sym} 3540 560 0 0 {name=l194 lab=INJ_N}
+C {devices/lab_pin.sym} 3580 590 0 0 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 3580 560 0 1 {name=l196 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 3660 530 0 0 0.25 0.25 {layer=13}
+T {second NOR input} 3660 544 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3560 680 0 0 {name=MDBP model=sg13_lv_pmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+C {devices/lab_pin.sym} 3580 710 0 0 {name=l197 lab=EN_P_S}
+C {devices/lab_pin.sym} 3540 680 0 0 {name=l198 lab=ENI}
+C {devices/lab_pin.sym} 3580 650 0 1 {name=l199 lab=VDD}
+C {devices/lab_pin.sym} 3580 680 0 1 {name=l200 lab=VDD}
+T {w=1.2u l=0.13u ng=1} 3660 650 0 0 0.25 0.25 {layer=13}
+T {series pair, twice the inverter width} 3660 664 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3560 800 0 0 {name=MDBQ model=sg13_lv_pmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+C {devices/lab_pin.sym} 3580 830 0 0 {name=l201 lab=EN_P}
+C {devices/lab_pin.sym} 3540 800 0 0 {name=l202 lab=INJ_N}
+C {devices/lab_pin.sym} 3580 770 0 1 {name=l203 lab=EN_P_S}
+C {devices/lab_pin.sym} 3580 800 0 1 {name=l204 lab=VDD}
+T {w=1.2u l=0.13u ng=1} 3660 770 0 0 0.25 0.25 {layer=13}
+T {series pair} 3660 784 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3940 200 0 0 {name=MDCN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 3960 170 0 1 {name=l205 lab=EN_P_B}
+C {devices/lab_pin.sym} 3920 200 0 0 {name=l206 lab=EN_P}
+C {devices/lab_pin.sym} 3960 230 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 3960 200 0 1 {name=l208 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4040 170 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4040 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3940 320 0 0 {name=MDCP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 3960 350 0 0 {name=l209 lab=EN_P_B}
+C {devices/lab_pin.sym} 3920 320 0 0 {name=l210 lab=EN_P}
+C {devices/lab_pin.sym} 3960 290 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 3960 320 0 1 {name=l212 lab=VDD}
+T {w=0.6u l=0.13u ng=1} 4040 290 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4040 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3940 440 0 0 {name=MDFN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 3960 410 0 1 {name=l213 lab=EN_N}
+C {devices/lab_pin.sym} 3920 440 0 0 {name=l214 lab=ENI}
+C {devices/lab_pin.sym} 3960 470 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 3960 440 0 1 {name=l216 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4040 410 0 0 0.25 0.25 {layer=13}
+T {NOR: INN booster off while INP is injected} 4040 424 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 3940 560 0 0 {name=MDFM model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 3960 530 0 1 {name=l217 lab=EN_N}
+C {devices/lab_pin.sym} 3920 560 0 0 {name=l218 lab=INJ_P}
+C {devices/lab_pin.sym} 3960 590 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 3960 560 0 1 {name=l220 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4040 530 0 0 0.25 0.25 {layer=13}
+T {second NOR input} 4040 544 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3940 680 0 0 {name=MDFP model=sg13_lv_pmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+C {devices/lab_pin.sym} 3960 710 0 0 {name=l221 lab=EN_N_S}
+C {devices/lab_pin.sym} 3920 680 0 0 {name=l222 lab=ENI}
+C {devices/lab_pin.sym} 3960 650 0 1 {name=l223 lab=VDD}
+C {devices/lab_pin.sym} 3960 680 0 1 {name=l224 lab=VDD}
+T {w=1.2u l=0.13u ng=1} 4040 650 0 0 0.25 0.25 {layer=13}
+T {series pair, twice the inverter width} 4040 664 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 3940 800 0 0 {name=MDFQ model=sg13_lv_pmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+C {devices/lab_pin.sym} 3960 830 0 0 {name=l225 lab=EN_N}
+C {devices/lab_pin.sym} 3920 800 0 0 {name=l226 lab=INJ_P}
+C {devices/lab_pin.sym} 3960 770 0 1 {name=l227 lab=EN_N_S}
+C {devices/lab_pin.sym} 3960 800 0 1 {name=l228 lab=VDD}
+T {w=1.2u l=0.13u ng=1} 4040 770 0 0 0.25 0.25 {layer=13}
+T {series pair} 4040 784 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 4320 200 0 0 {name=MDGN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 4340 170 0 1 {name=l229 lab=EN_N_B}
+C {devices/lab_pin.sym} 4300 200 0 0 {name=l230 lab=EN_N}
+C {devices/lab_pin.sym} 4340 230 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 4340 200 0 1 {name=l232 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4420 170 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4420 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4320 320 0 0 {name=MDGP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 4340 350 0 0 {name=l233 lab=EN_N_B}
+C {devices/lab_pin.sym} 4300 320 0 0 {name=l234 lab=EN_N}
+C {devices/lab_pin.sym} 4340 290 0 1 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 4340 320 0 1 {name=l236 lab=VDD}
+T {w=0.6u l=0.13u ng=1} 4420 290 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4420 304 0 0 0.25 0.25 {}
+T {SETTLE COMMAND} 4600 80 0 0 0.35 0.35 {layer=4}
+C {symbols/nmos.sym} 4680 200 0 0 {name=MDDN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 4700 170 0 1 {name=l173 lab=SET}
+C {devices/lab_pin.sym} 4660 200 0 0 {name=l174 lab=RST_N}
+C {devices/lab_pin.sym} 4700 230 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 4700 200 0 1 {name=l176 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4780 170 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4780 184 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4680 320 0 0 {name=MDDP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 4700 350 0 0 {name=l177 lab=SET}
+C {devices/lab_pin.sym} 4660 320 0 0 {name=l178 lab=RST_N}
+C {devices/lab_pin.sym} 4700 290 0 1 {name=l179 lab=VDD}
+C {devices/lab_pin.sym} 4700 320 0 1 {name=l180 lab=VDD}
+T {w=0.6u l=0.13u ng=1} 4780 290 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4780 304 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 4680 440 0 0 {name=MDEN model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {devices/lab_pin.sym} 4700 410 0 1 {name=l181 lab=SET_B}
+C {devices/lab_pin.sym} 4660 440 0 0 {name=l182 lab=SET}
+C {devices/lab_pin.sym} 4700 470 0 0 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 4700 440 0 1 {name=l184 lab=VSS}
+T {w=0.3u l=0.13u ng=1} 4780 410 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4780 424 0 0 0.25 0.25 {}
+C {symbols/pmos.sym} 4680 560 0 0 {name=MDEP model=sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 4700 590 0 0 {name=l185 lab=SET_B}
+C {devices/lab_pin.sym} 4660 560 0 0 {name=l186 lab=SET}
+C {devices/lab_pin.sym} 4700 530 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 4700 560 0 1 {name=l188 lab=VDD}
+T {w=0.6u l=0.13u ng=1} 4780 530 0 0 0.25 0.25 {layer=13}
+T {logic inverter} 4780 544 0 0 0.25 0.25 {}

@@ -1,0 +1,148 @@
+Per-pin booster enable in test mode
+===================================
+
+In each test state one pin floats on Cinj and its pin pseudo-resistor, and the other
+is held at VPIN by its hold switch, about 10 MOhm. ``test_inject`` now gives each
+booster's Cn switch its own enable, so the held pin's booster is off:
+
+- EN_P = BST_EN and not INJ_N
+- EN_N = BST_EN and not INJ_P
+
+In normal mode INJ_P and INJ_N are low and both boosters follow BST_EN as before.
+
+.. list-table:: Enable outputs of test_inject
+   :header-rows: 1
+
+   * - port
+     - drives
+     - logic
+   * - EN_P, EN_P_B
+     - Cn switch of the INP booster
+     - NOR of ENI (inverted BST_EN) and INJ_N, then an inverter
+   * - EN_N, EN_N_B
+     - Cn switch of the INN booster
+     - NOR of ENI and INJ_P, then an inverter
+
+Each NOR has 0.3/0.13 um NMOS and two 1.2/0.13 um PMOS in series, like the idle
+decode, and each inverter is 0.3/0.6 um like the other drivers. A plain ngspice
+transient of the leaf at tt over all eight input combinations gave the logic above
+with outputs within 2 mV of the rails.
+
+Failure and fix
+---------------
+
+- Failure: in ``testmode`` at tt the INP booster-on state oscillated at about
+  3.2 kHz with 916 mV peak to peak (design review R37).
+- Cause: BST_EN drove both boosters, so the held pin's booster was on too. Once the
+  output drifted near its rails the summing node left virtual ground and that booster
+  over-cancelled a pin held through only 10 MOhm.
+- Fix: the per-pin enable above. The booster, the OTA, the CMFB and the bias are
+  unchanged. ``testmode`` was not rerun, so the ratio row is not shown here.
+
+A hand run of an earlier listing of ``tin_step`` at tt, with the INN booster's
+switch wired to EN_P so that both boosters were on in the INP state, showed the
+mechanism: after the step the held INN fell by 12 mV and OUTN dropped to 0.28 V. With
+the per-pin enable the held pin moves by at most 0.7 mV at every corner. Neither run
+oscillated within 10 ms, so the 3.2 kHz limit cycle itself, which ``testmode`` reached
+only after a long drift, is not reproduced by this bench.
+
+TIN step in the booster-on states
+---------------------------------
+
+``tin_step`` runs the channel with no electrode, in the INP booster-on state and
+then in the INN one. The state is set during reset, RST_N is released at 5 ms and
+TIN steps by 10 mV at 15 ms. Every time step is held near 2.5 us by breakpoint
+trains for 0.5 ms from the release and for 3 ms from the step. The ring is the largest
+deviation of the differential output over 5 to 10 ms after the step from a quadratic
+trend fitted to each 1 ms, as a share of the step's peak output. The project row
+``tin_ring`` holds it below 10% at every corner.
+
+.. list-table:: tin_step (signoff sim tin_step, each corner)
+   :header-rows: 1
+
+   * - corner
+     - peak_p_mv
+     - ring_p_pct
+     - peak_n_mv
+     - ring_n_pct
+     - ring_pct
+     - wall time
+   * - tt
+     - 238.8
+     - 0.036
+     - 239.9
+     - 0.33
+     - 0.33
+     - 96 s
+   * - slow
+     - 438.6
+     - 0.032
+     - 434.4
+     - 0.024
+     - 0.032
+     - 93 s
+   * - fast
+     - 611.4
+     - 0.038
+     - 462.7
+     - 0.21
+     - 0.21
+     - 96 s
+
+No state rings, but the outputs are not linear through the step:
+
+- In the 10 ms between release and step the differential output drifts to +342 and
+  -342 mV at tt, +34 and -38 mV at slow, and -402 and -145 mV at fast (INP and INN
+  state).
+- The injected pin steps by 5.8 to 7.2 mV, which would be 0.58 to 0.72 V at the
+  output, but the rising output stops at 1.13 V at tt and 0.98 V at slow, so the
+  peaks are clipped.
+- At fast the injected pin itself falls by about 1 mV/ms after the step, and in the
+  INP state the output swings from +0.21 V to -0.56 V within 9 ms.
+
+The trains stop 3 ms after the step, although at tt the rising output stays within
+0.1 V of VDD for 6 ms after it. Each state takes about 16 s for its reset operating
+point and 23 s for a transient of about 4200 points, three quarters of them in the
+trains, so a corner takes about 95 s instead of the intended minute.
+
+Pin of the test state in stab
+-----------------------------
+
+``stab`` carries a second channel in the INP booster-on state, released on its own
+from the reset solution that it shares with the loop harness. At slow the released
+Newton does not converge with both circuits in one matrix. The deck prints Re{Y_pin}
+of the floating INP over 0.1 Hz to 10 MHz and the resonances of TIN to the
+differential output, taken from the log-derivative of the .ac response. Only
+resonances with zeta below about 0.65 are detected.
+
+.. list-table:: stab, test state (signoff sim stab, each corner)
+   :header-rows: 1
+
+   * - corner
+     - test_op_dev_mv
+     - test_re_min_ns
+     - test_resonances
+     - wall time
+   * - tt
+     - 2.83
+     - -59.1
+     - 0
+     - 40 s
+   * - slow
+     - 0.82
+     - -57.6
+     - 0
+     - 50 s
+   * - fast
+     - 2.60
+     - -65.1
+     - 0
+     - 39 s
+
+- The conductance is negative from about 110 Hz to 6 kHz at tt (150 Hz to 8 kHz at
+  fast), with its minimum at 3.2 kHz at tt and 4.0 kHz at fast, where the pin's capacitance has risen from 1.2 pF at
+  100 Hz to 6 to 7 pF (the same deck with the curves written out, tt and fast).
+- No resonance is found at any corner. A 10th-order rational fit of the tt response,
+  run by hand on those curves, gives only real poles (36 and 72 kHz above 0.05 Hz).
+- The detector was checked on RLC decks with known answers: zeta 0.158, 0.032, -0.032
+  and 0.63 read 0.158, 0.032, -0.032 and 0.59, and a notch was rejected.
