@@ -50,7 +50,8 @@ Devices today
      - area for its flicker at the lower current
    * - damping pair (MG1 to MG4, MGTA, MGTB)
      - 1/1 um thick-oxide pair and mirror, 3/10 um tail pair on VPR
-     - g from X to G on about 3 pA, in place of Cz (note "Servo damping")
+     - g from X to G on about 3 pA, in place of Cz (note "Booster headroom at X",
+       section "Damping pair")
 
 The stacks' larger area lowers the load-to-tail mismatch to about 1% a sigma, which
 lets the load carry 95% of the tail instead of 90%. That halves the servo device's
@@ -146,8 +147,9 @@ added. The starting point reproduces the CI run of afe47c0.
 - Attempt 2: tail A, the X load and their copies in ``bias`` at ten times the gate
   area and the same W/L. The dry-contact row is met at both corners, but the pin
   conductance rose from 0.10 to 0.17 nS at tt and from 0.26 to 0.41 nS at fast,
-  because the servo's flat g followed its device current. The damping pair of the note
-  "Servo damping" replaced Cz, which gave 5.07 and 3.39 GOhm with the same noise. The
+  because the servo's flat g followed its device current. The damping pair (note
+  "Booster headroom at X", section "Damping pair") replaced Cz, which gave 5.07 and
+  3.39 GOhm with the same noise. The
   load at a third of the W/L gave 280 fA at tt and 337 fA at fast, no better at fast.
 - Attempt 3: the current into VBNB fell to about 0.4 times, the load took 95% of the
   tail and the servo device grew to 10/10 um. The shares at fast, 100 Hz, are the load

@@ -118,12 +118,12 @@ Review of the first cut
      - the servo rings with almost no damping
      - high
      - PI servo with a flat g of up to 40 pS
-     - in part. Cz from X to the servo node gives a flat g of about 80 pS at X at tt,
-       which tracks G0 through a capacitor ratio, and Cs is 20 pF. The integrator's
-       resistor is now a current-biased pseudo_res cell (note "Booster headroom at X",
-       section "Servo resistor"). g comes from G0, not from a picoampere-biased
-       transconductance, and its damping is not measured: the 5 s ``kick`` run is not
-       built.
+     - in part. g now comes from a thick-oxide pair on a 3 pA tail from VPR (R35), 34,
+       29 and 39 pS at tt, slow and fast, and Cs is 20 pF. The integrator's resistor is
+       a current-biased pseudo_res cell (note "Booster headroom at X", sections "Servo
+       resistor" and "Damping pair"). ``ac`` prints zeta of X's resonance: 0.47 at
+       fast with a low-impedance source, and no peak elsewhere (signoff sim ac, three
+       corners). The 5 s ``kick`` run is not built.
    * - R11
      - no operating point with RST_N released
      - high
@@ -264,3 +264,69 @@ Second round
      - held, still open and listed (R10, R19). With the pseudo_res cell the servo's
        time constant is about 280 s at tt and 50 s at fast (Cs times the cell's
        resistance); the floating-pin decay is not measured.
+
+Third round
+-----------
+
+Findings on the drawn core and on the plan for the remaining work whose fix has been
+built. The other findings of these rounds (R22 to R27, R30, R32 to R34 and R36) are
+not built yet and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it showed
+   * - R28
+     - the pads and their ESD are in no pin budget
+     - medium
+     - the kit's 2 kV ESD pair and a 25 fF pad on each electrode pin in the wire loads of
+       every bench, Cn recentred on them
+     - the pair adds 52 fF and leaks 6.4 fA at fast (single-device runs, note "Input
+       pads and ESD"). With the pads C_net rose by 0.077 pF under every drive. Cn went
+       from 80 to 81 units, and C_net now reads +0.18, +0.17 and +0.31 pF at tt, slow
+       and fast, worst of the three drives (signoff sim ac, three corners, drawn
+       booster and cap_booster)
+   * - R29
+     - the booster's tail stacks carry the largest flicker noise through the dry
+       contact
+     - high
+     - tail A and the X load at ten times the gate area, their copies in ``bias`` with
+       them, then a lower booster current
+     - ``noise`` reads 5.21, 4.97 and 6.12 uVrms at tt, slow and fast against 7 (signoff
+       sim noise, three corners), from 7.66, 6.68 and 9.50 (CI run of afe47c0). The
+       OTA pair was not changed
+   * - R31
+     - the booster's current noise swamps a high-impedance source
+     - high
+     - attempts in order: bias lines filtered, ten times the area, lower current
+       (note "Booster current noise")
+     - the filter stopped the converter through the thin-oxide gate leakage and was
+       not kept. After the other two the pin current at 100 Hz by the differential
+       measure is 191, 177 and 213 fA/sqrt(Hz) at tt, slow and fast (438, 360 and
+       533 before), and the noise through the non-contact electrode 0.97, 0.89 and
+       1.24 mVrms (4.91, 3.95 and 6.35 before), signoff sim noise, three corners. The
+       project row (200 fA) misses at fast and is pending
+   * - R35
+     - a smaller servo g leaves the servo underdamped
+     - medium
+     - g from a thick-oxide pair on a 3 pA tail from VPR, in place of Cz
+     - g is 34, 29 and 39 pS at tt, slow and fast in the released operating point.
+       ``ac`` prints zeta from X's resonance: 0.47 at fast with a low-impedance
+       source, no peak (zeta above 0.7) in every other case, and |Zin| 6.77, 6.39 and
+       3.98 GOhm (signoff sim ac, three corners). The servo device is not
+       degenerated to 2 nS (G0 57, 34 and 103 nS); this stays pending
+   * - R37
+     - the booster-on test state oscillates at tt
+     - high
+     - per-pin booster enable in ``test_inject``, the ``tin_step`` bench, the CMFB's
+       linear range
+     - ``tin_step`` rings by 0.33%, 0.032% and 0.21% of its peak 5 ms after a 10 mV TIN
+       step at tt, slow and fast, and ``stab`` finds no resonance with zeta below 0.65
+       in the INP booster-on state, whose lowest Re{Y_pin} is -59, -58 and -65 nS
+       (signoff sim tin_step and stab, three corners, note "Per-pin booster enable in
+       test mode"). X is not yet held within a state: the output drifts by up to
+       342 mV in the 10 ms before the step at tt

@@ -150,10 +150,10 @@ widen $tail_lower_a $x_lower_a $y6 0 $lower_a_strips
 widen $tail_lower_b $x_lower_b $y6 0 {A {} B}
 
 # FILTER ARRAY
-# CS is ten columns of twenty units above the core, both plates leaving at the
-# bottom. The VDD bus lies next to the array and the G bus below it, next to the
+# CS is 25 columns of eight units above the core, as wide as the load row, both
+# plates leaving at the bottom. The VDD bus lies next to the array and the G bus below it, next to the
 # core, so that only the quiet load row faces G.
-set columns [lrepeat 10 {{20 CS}}]
+set columns [lrepeat 25 {{8 CS}}]
 set x_array [expr {-6.5 + $mim::plate}]
 set y_array [expr {8.0 + $mim::plate}]
 mim::draw $x_array $y_array $columns {CS {G VDD s s}} {n {} s {{VDD m4} {G m5}}} {n w s w} {G}
