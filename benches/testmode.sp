@@ -39,7 +39,13 @@ rtin tin_d tin 1k
 * (flatten_caps.sh), because at 55 mOhm it makes the teraohm nodes drift.
 listing runnable > flat.sp
 shell sh "$ROOT/benches/flatten_caps.sh" flat.sp
-source flat.sp
+
+* OPERATING POINT IN RESET
+* At reltol 1e-4 every stepping fails, and with the pads' ESD diodes the transient
+* fallback fails too, so the reset point is solved at reltol 1e-3 first and seeds the
+* transient's own operating point.
+shell sh "$ROOT/benches/seeded_start.sh"
+source started.sp
 save v(outp) v(outn) v(busy)
 
 set wr_singlescale

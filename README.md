@@ -115,7 +115,9 @@ On a fresh machine:
 ## Departures and simulation measures
 
 - The specification names sg13_lv devices. The OTA's input pairs, the booster's servo
-  device and every switch on a pseudo-resistor node are thick-oxide sg13_hv devices,
+  device, the booster's damping pair with its mirror and tail (gates on X and on the
+  servo node G, a picoampere tail) and every switch on a pseudo-resistor node are
+  thick-oxide sg13_hv devices,
   because the kit's sg13_lv gate current (about 2.6 pA/um2 at 0.55 V, tt, 27 C) would move
   those teraohm nodes by volts and its shot noise alone would exceed the noise limit.
 - Every bench runs on a listing written by the deck itself in which the 55 mOhm series

@@ -195,7 +195,9 @@ routed design has 116 standard cells after timing repair, 20 of them flip-flops,
 ## Departures from the specification
 
 - The specification names sg13_lv devices. The OTA's input pairs, the booster's servo
-  device and every switch on a pseudo-resistor node are thick-oxide sg13_hv devices,
+  device, the booster's damping pair with its mirror and tail (gates on X and on the
+  servo node G, a picoampere tail) and every switch on a pseudo-resistor node are
+  thick-oxide sg13_hv devices,
   because the kit's sg13_lv gate current (about 2.6 pA/um2 at 0.55 V, tt, 27 C) would
   move those teraohm nodes by volts through their pseudo-resistors, and its shot noise
   behind Cin alone would exceed the noise limit.
