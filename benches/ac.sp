@@ -91,7 +91,7 @@ meas ac hx_n_ref find hx_n at=100
 * CURVES
 set wr_singlescale
 set wr_vecnames
-wrdata ac_diff.txt gain z_p z_n hx_p
+wrdata ac_diff.txt gain z_p z_n
 set diff = $curplot
 
 * COMMON MODE

@@ -329,4 +329,11 @@ not built yet and are listed in ``signoff/pending``.
        in the INP booster-on state, whose lowest Re{Y_pin} is -59, -58 and -65 nS
        (signoff sim tin_step and stab, three corners, note "Per-pin booster enable in
        test mode"). X is not yet held within a state: the output drifts by up to
-       342 mV in the 10 ms before the step at tt
+       342 mV in the 10 ms before the step at tt. With the CMFB's sense pairs in strong
+       inversion the output common mode stays within 18 mV of VCM at 0.4 V
+       differential, where it rose by 146 mV at tt before (signoff sim tran, note
+       "Linear range of the output common-mode feedback"). ``testmode`` now runs through
+       all four states at every corner: slow and fast read ratios of 10.0 and 7.83, and
+       tt stops 4.6 ms after the sequence's last edge (CI run of e0c1733). The
+       waveforms of that run were not kept, so whether the INP booster-on state still
+       oscillates is not read from it

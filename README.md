@@ -27,62 +27,70 @@ on, so a tester can confirm the boosting from an amplitude ratio.
 The core is drawn: `ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in` and `cap_booster`
 each have a Magic Tcl script in `layout/`, are DRC and LVS clean in their own sign-off
 configurations, and run extracted in every channel bench. `bias`, `icmfb` and
-`test_inject` stay schematic with estimated wire loads between the leaves. An input
+`test_inject` stay schematic with estimated wire loads between the leaves, and each
+electrode pin carries the kit's ESD pair and a 25 fF pad in every bench. An input
 common-mode loop (`icmfb`) makes the summing nodes a virtual ground for common mode too,
 so the pins' net capacitance is the same under differential, common-mode and
 single-ended drive. Each booster servo's integrator resistor is a current-biased
-pseudo-resistor in the channel, and the booster's load reference is drawn through a
-copy of its tail, so that load over tail holds over the corners.
+pseudo-resistor in the channel, its damping comes from a thick-oxide pair on a
+picoampere tail, and its tail and load stacks are large for low current noise. In test
+mode only the injected pin's booster follows BST_EN.
 
 A real-number model of the channel (`model/`) takes its parameters from block runs at
-each corner and agrees with the transistors within 0.11 dB at 100 Hz through the
-non-contact electrode. The test controller has a self-checking testbench, a reset test
-and an OpenROAD flow on the kit's standard cells. The datasheet (`doc/datasheet.md`)
-gives every figure per corner, the test-mode procedure, the area and the curves.
+each corner, agrees with the transistors within 0.11 dB at 100 Hz through the
+non-contact electrode, and carries the pin's current noise as a term of its own. The
+test controller has a self-checking testbench, a reset test and an OpenROAD flow on
+the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every figure per
+corner, the test-mode procedure, the area and the curves.
 
-The channel meets its gain, bandwidth, C_net, stability, function and start-up rows at
-every corner, and power. Since the booster's X load runs in weak inversion, the booster
-also works at fast, but |Zin| there is 2.77 GOhm against 3. Noise misses at tt and
-fast, and through the non-contact electrode the booster's current noise gives millivolts.
-The test mode reads a ratio of 7.8 at fast and stops at tt and slow, and most
-mismatch samples at 0 C have no operating point. The design notes in `doc/` give the
-causes and each attempt.
+The channel meets its gain, bandwidth, |Zin|, C_net, noise, stability, function and
+start-up rows at every corner, and power. The pin's current noise at 100 Hz misses the
+project's 200 fA/sqrt(Hz) at fast by 6%. The test mode reads ratios of 10.0 at slow and
+7.8 at fast on fits that do not hold a clean tone, and stops at tt after the last
+state. Most mismatch samples at 0 C have no operating point. The design notes in
+`doc/` give the causes and each attempt.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`) on a clean clone of commit afe47c0, which ran
+Figures are from the CI run (`.ci/run`) on a clean clone of commit e0c1733, which ran
 `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn leaves
-extracted and `bias`, `icmfb` and `test_inject` as schematics, and ended SIGNOFF OPEN
-with the three planted faults caught. `signoff/pending` lists every row that is not met
-or not measured, with its reason. The schematic figures are in the datasheet.
+extracted and `bias`, `icmfb` and `test_inject` as schematics, caught the three planted
+faults, and ended SIGNOFF FAIL only because the new project row pin_current_noise,
+missed at fast, was not yet on the pending list. The list now holds it, with every
+other row that is not met or not measured and its reason; CI was not run again in full
+after that change.
 
-That CI run took 1636 s (27 minutes) on 8 cores. The mismatch run took 11 of them, the
-transients after it 11 (the test mode at fast, 675 s, is the longest), the model bench
-about 90 s a corner alongside them, and the three planted faults' reruns 250 s.
+That CI run took 3415 s (57 minutes) on 8 cores, over the 30 minutes that the budget allows
+(`signoff/pending`, ci_run_time). The channel's benches took 2770 s, of which the
+mismatch run took about 23 minutes and the three test-mode runs about 22 minutes each
+in parallel; the planted faults' reruns took 567 s.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| function_dry | 39.44 dB | 39.52 dB | 39.27 dB | 39 to 41 dB |
-| function_noncontact | 39.28 dB | 39.34 dB | 39.07 dB | 39 to 41 dB |
-| no_osc_dry | 0.018 % | 0.036 % | 0.062 % | at most 2 % |
-| no_osc_noncontact | 0.011 % | 0.016 % | 0.015 % | at most 2 % |
-| gain (100 Hz, .ac) | 39.44 dB | 39.52 dB | 39.26 dB | 39 to 41 dB |
-| bandwidth | 11.1 kHz | 10.0 kHz | 11.6 kHz | at least 7 kHz |
-| lower -3 dB corner (printed) | 0.070 Hz | 0.065 Hz | 0.45 Hz | |
-| zin (worst of three drives and two pins) | 4.06 GOhm | 3.78 GOhm | 2.77 GOhm (miss) | at least 3 GOhm |
-| cnet (worst of three drives and two pins) | +0.30 pF | +0.35 pF | +0.40 pF | above 0 pF |
-| lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -75.8 nS | -69.7 nS | -79.3 nS | |
-| noise | 7.66 uVrms (miss) | 6.68 uVrms | 9.50 uVrms (miss) | at most 7 uVrms |
-| noise through the non-contact electrode (printed) | 4.91 mVrms | 3.95 mVrms | 6.35 mVrms | |
-| pin current noise at 100 Hz, booster on (printed) | 438 fA/sqrt(Hz) | 360 fA/sqrt(Hz) | 533 fA/sqrt(Hz) | |
-| pm_ota | 93.1 deg | 92.6 deg | 94.2 deg | at least 55 deg |
-| pm_cmfb | 83.1 deg | 82.8 deg | 82.8 deg | at least 55 deg |
-| input common-mode loop phase margin (printed) | 89.0 deg | 89.0 deg | 89.0 deg | |
-| power | 5.04 uW | | | at most 7 uW (tt) |
-| startup | 21.3 mV | 10.9 mV | 27.3 mV | at most 50 mV |
-| test_ratio | stops at 0.330 s | stops at 0.230 s | 7.80 | at least 5 |
-| mc_yield (1.08 V, 0 C) | 1 of 30 gives a value, and passes | none gives a value | 28 of 30 give a value, all pass | 27 of 30 |
-| model_agreement (model 39.37, 39.43, 39.18 dB) | 0.085 dB | 0.084 dB | 0.105 dB | at most 0.5 dB |
+| function_dry | 39.42 dB | 39.51 dB | 39.23 dB | 39 to 41 dB |
+| function_noncontact | 39.32 dB | 39.41 dB | 39.09 dB | 39 to 41 dB |
+| no_osc_dry | 0.037 % | 0.040 % | 0.080 % | at most 2 % |
+| no_osc_noncontact | 0.013 % | 0.019 % | 0.016 % | at most 2 % |
+| gain (100 Hz, .ac) | 39.42 dB | 39.51 dB | 39.23 dB | 39 to 41 dB |
+| bandwidth | 10.27 kHz | 9.17 kHz | 10.73 kHz | at least 7 kHz |
+| lower -3 dB corner (printed) | 0.068 Hz | 0.065 Hz | 0.45 Hz | |
+| zin (worst of three drives and two pins) | 6.91 GOhm | 6.48 GOhm | 4.06 GOhm | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | +0.18 pF | +0.17 pF | +0.30 pF | above 0 pF |
+| lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -60.5 nS | -55.4 nS | -61.7 nS | |
+| servo damping zeta, worst of dry and non-contact (printed) | no peak | no peak | 0.47 | |
+| noise | 5.19 uVrms | 4.96 uVrms | 6.12 uVrms | at most 7 uVrms |
+| noise through the non-contact electrode (printed) | 0.97 mVrms | 0.89 mVrms | 1.24 mVrms | |
+| pin_current_noise (100 Hz, booster on, project row) | 191 fA/sqrt(Hz) | 177 fA/sqrt(Hz) | 213 fA/sqrt(Hz) (miss) | at most 200 fA/sqrt(Hz) |
+| pin current noise at 100 Hz, booster off (printed) | 125 fA/sqrt(Hz) | 115 fA/sqrt(Hz) | 139 fA/sqrt(Hz) | |
+| pm_ota | 93.3 deg | 92.7 deg | 94.4 deg | at least 55 deg |
+| pm_cmfb | 85.5 deg | 87.0 deg | 82.6 deg | at least 55 deg |
+| input common-mode loop phase margin (printed) | 92.1 deg | 92.1 deg | 92.3 deg | |
+| tin_ring (project row) | 0.19 % | 0.010 % | 0.098 % | at most 10 % |
+| power | 4.87 uW | | | at most 7 uW (tt) |
+| startup | 1.45 mV | 11.7 mV | 5.69 mV | at most 50 mV |
+| test_ratio | stops at 0.434 s | 10.0 (fit residual 38 %) | 7.83 (fit residual 91 %) | at least 5 |
+| mc_yield (1.08 V, 0 C) | 8 of 30 give a value, all pass | 4 of 30 give a value, all pass | 25 of 30 give a value, all pass | 27 of 30 |
+| model_agreement (model 39.41, 39.50, 39.20 dB) | 0.084 dB | 0.080 dB | 0.102 dB | at most 0.5 dB |
 | logic_bench | 0 failures | | | 0 |
 | logic_reset | 0 unknown bits | | | 0 |
 | flow_routed | 0 violations | | | 0 |

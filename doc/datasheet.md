@@ -13,13 +13,15 @@ through an on-chip 1 pF capacitor into one input at a time with the booster off 
 so that the boosting can be confirmed from an amplitude ratio without a gigaohm meter.
 
 Every figure below names its run. "CI" is the clean-clone run of `.ci/run` on commit
-afe47c0 (1636 s on 8 cores), which runs `signoff run signoff/vilbiofront.toml` with
+e0c1733 (3415 s on 8 cores), which runs `signoff run signoff/vilbiofront.toml` with
 the six drawn leaves (`ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in`, `cap_booster`)
 extracted and `bias`, `icmfb` and `test_inject` as schematics with estimated wire
-loads.
-"Schematic" is `signoff sim signoff/vilbiofront.toml ... --schematic` over the three
-corners on the same circuits: the tree of commit 4585f24, whose `noise` bench did not
-yet print its non-contact figures, and `model` on afe47c0.
+loads, the input pads and their ESD included. The all-schematic runs of earlier
+releases were not repeated on this design.
+
+The bench's tone puts each clamp release at 342 degrees of TIN, not at its zero
+crossing (design review R24), and the sequence is not yet readable on silicon, because
+the pin's noise current swamps a 0.6 mV tone (R32). Both are open.
 
 ## Pins
 
@@ -54,7 +56,8 @@ with RST_N high and no electrode on the inputs.
    keeps the last four bits shifted in, so a tester must always send four.
 2. BUSY rises on that edge, and four states of exactly 100 clocks follow: INP booster
    off, INP booster on, INN booster off, INN booster on. In each state the other input
-   is held at VPIN, and the injected input is clamped to VPIN for the first 10 clocks.
+   is held at VPIN with its booster off, and the injected input is clamped to VPIN for
+   the first 10 clocks.
 3. In each state, fit a sine to OUTP - OUTN over clocks 60 to 100 (four whole periods),
    with offset and drift.
 4. The ratio of the booster-on amplitude to the booster-off amplitude of each input
@@ -73,85 +76,91 @@ Corners: tt is 1.2 V, 27 C, typical devices, resistors and capacitors; slow is s
 1.08 V, 0 C, wcs; fast is ff, 1.32 V, 70 C, bcs. Rows marked "miss" do not meet the
 specification's limit and stand in `signoff/pending`.
 
-Each cell gives the CI figure, with the drawn leaves extracted, and then the schematic
-figure. The CI run labels its figures "schematic" as well, because `bias`, `icmfb` and
-`test_inject` are schematics in it.
-
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| gain at 100 Hz (`ac`) | 39 to 41 dB | 39.44 / 39.49 | 39.52 / 39.57 | 39.26 / 39.32 |
-| upper -3 dB corner | at least 7 kHz | 11.06 / 11.79 kHz | 9.98 / 10.55 kHz | 11.62 / 12.41 kHz |
-| lower -3 dB corner | reported | 0.070 / 0.070 Hz | 0.065 / 0.066 Hz | 0.446 / 0.478 Hz |
-| lowest \|Zin\| at 100 Hz, three drives, two pins | at least 3 GOhm | 4.06 / 3.40 GOhm | 3.78 / 4.04 GOhm | 2.77 (miss) / 2.96 GOhm |
-| lowest C_net at 100 Hz | above 0 pF | +0.305 / -0.442 pF | +0.354 / -0.391 pF | +0.401 / -0.349 pF |
-| input noise, 1 Hz to 10 kHz, dry contact | at most 7 uVrms | 7.66 (miss) / 7.61 | 6.68 / 6.62 | 9.50 (miss) / 9.50 |
-| power, test mode off | at most 7 uW at tt | 5.04 / 5.04 uW | not judged / 3.98 uW | not judged / 6.39 uW |
-| OTA loop phase margin | at least 55 deg | 93.1 / 93.0 | 92.6 / 92.5 | 94.2 / 94.1 |
-| CMFB loop phase margin | at least 55 deg | 83.1 / 83.8 | 82.8 / 83.5 | 82.8 / 83.4 |
-| input common-mode loop phase margin | printed | 89.0 / 88.7 | 89.0 / 88.7 | 89.0 / 88.7 |
-| sine-fit residual, dry contact | at most 2 % | 0.018 / 0.021 % | 0.036 / 0.041 % | 0.062 / 0.067 % |
-| sine-fit residual, non-contact | at most 2 % | 0.011 / 0.008 % | 0.016 / 0.019 % | 0.015 / 0.012 % |
-| gain through the dry contact (`tran`) | 39 to 41 dB | 39.44 / 39.49 | 39.52 / 39.57 | 39.27 / 39.32 |
-| gain through the non-contact electrode (`tran`) | 39 to 41 dB | 39.28 / 39.65 | 39.34 / 39.71 | 39.07 / 39.45 |
-| start-up deviation after a supply ramp | at most 50 mV | 21.3 / 21.4 mV | 10.9 mV / stops at 6.9 us | 27.3 / 27.4 mV |
-| test-mode ratio, booster on over off | at least 5 | stops at 0.330 s / stops at 22 ms | stops at 0.230 s / stops at 23 ms | 7.80 / stops at 22 ms |
-| mismatch yield at 1.08 V, 0 C (`mc`, CI only) | 27 of 30 | 1 of 30 gives a value, and passes | none gives a value | 28 of 30 give a value, all pass |
-| model against transistors, non-contact, 100 Hz | at most 0.5 dB | 0.085 / 0.043 dB | 0.084 / 0.044 dB | 0.105 / 0.064 dB |
-
-On the schematic the boosters over-cancel every pin by 0.35 to 0.44 pF, because Cn is
-centred on the extracted netlist, whose pin and X parasitics the schematic lacks. The
-schematic test mode stops in reset at about 22 ms, before the sequence starts, and the
-schematic start-up stops 6.9 us into the ramp at slow. These runs are recorded here and
-gate nothing, since the rows are held on the CI run.
+| gain at 100 Hz (`ac`) | 39 to 41 dB | 39.42 | 39.51 | 39.23 |
+| upper -3 dB corner | at least 7 kHz | 10.27 kHz | 9.17 kHz | 10.73 kHz |
+| lower -3 dB corner | reported | 0.068 Hz | 0.065 Hz | 0.445 Hz |
+| lowest \|Zin\| at 100 Hz, three drives, two pins | at least 3 GOhm | 6.91 GOhm | 6.48 GOhm | 4.06 GOhm |
+| lowest C_net at 100 Hz | above 0 pF | +0.180 pF | +0.175 pF | +0.303 pF |
+| servo damping zeta, pins on a low-impedance source | printed | no peak (above 0.7) | no peak | 0.47 |
+| servo damping zeta, non-contact electrode | printed | no peak | no peak | no peak |
+| input noise, 1 Hz to 10 kHz, dry contact | at most 7 uVrms | 5.19 | 4.96 | 6.12 |
+| power, test mode off | at most 7 uW at tt | 4.87 uW | not judged | not judged |
+| OTA loop phase margin | at least 55 deg | 93.3 | 92.7 | 94.4 |
+| CMFB loop phase margin | at least 55 deg | 85.5 | 87.0 | 82.6 |
+| input common-mode loop phase margin | printed | 92.1 | 92.1 | 92.3 |
+| sine-fit residual, dry contact | at most 2 % | 0.037 % | 0.040 % | 0.080 % |
+| sine-fit residual, non-contact | at most 2 % | 0.013 % | 0.019 % | 0.016 % |
+| gain through the dry contact (`tran`) | 39 to 41 dB | 39.42 | 39.51 | 39.23 |
+| gain through the non-contact electrode (`tran`) | 39 to 41 dB | 39.32 | 39.41 | 39.09 |
+| output common mode at 0.4 V differential, against VCM (`tran`) | printed | -3.6 mV | -18.0 mV | +4.3 mV |
+| largest output common-mode error over +/-0.58 V differential (`tran`) | printed | 14.1 mV | 30.4 mV | 6.4 mV |
+| start-up deviation after a supply ramp | at most 50 mV | 1.45 mV | 11.7 mV | 5.69 mV |
+| ring 5 ms after a 10 mV TIN step, booster-on test states (`tin_step`) | at most 10 % (project) | 0.19 % | 0.010 % | 0.098 % |
+| test-mode ratio, booster on over off | at least 5 | stops at 0.434 s | 10.0 (fit residual 38 %) | 7.83 (fit residual 91 %) |
+| mismatch yield at 1.08 V, 0 C (`mc`) | 27 of 30 | 8 of 30 give a value, all pass | 4 of 30 give a value, all pass | 25 of 30 give a value, all pass |
+| model against transistors, non-contact, 100 Hz | at most 0.5 dB | 0.084 dB | 0.080 dB | 0.102 dB |
 
 ## Input capacitance under three drives
 
-The net capacitance at 100 Hz of INP under each drive (INN agrees within 0.001 pF),
+The net capacitance at 100 Hz of INP under each drive (INN agrees within 0.003 pF),
 from the `ac` bench (CI), and the real-number model's figures from its block runs
 (`model` bench, CI).
 
 | drive | tt | slow | fast |
 |---|---|---|---|
-| differential | +0.350 pF (model +0.336) | +0.412 pF (model +0.396) | +0.408 pF (model +0.393) |
-| common mode | +0.305 pF (model +0.222) | +0.354 pF (model +0.263) | +0.401 pF (model +0.327) |
-| single-ended | +0.328 pF (model +0.279) | +0.383 pF (model +0.330) | +0.404 pF (model +0.360) |
+| differential | +0.219 pF (model +0.204) | +0.232 pF (model +0.223) | +0.303 pF (model +0.285) |
+| common mode | +0.180 pF (model +0.096) | +0.175 pF (model +0.089) | +0.311 pF (model +0.230) |
+| single-ended | +0.199 pF (model +0.150) | +0.203 pF (model +0.156) | +0.307 pF (model +0.257) |
 
-The booster cancels Cin in series with the amplifier's summing node (C_ser, about
-10.0 pF at tt from the model's terms), the array and wiring parasitics of the pin and
-the test switches. Its effective capacitance at the pin is -9.82 pF at tt, -10.74 pF at
-slow and -8.75 pF at fast, and its converter's series resistance r is 2.63, 3.41 and
-2.10 MOhm (`model` bench, CI). The input pads and their ESD are in no bench yet (design
-review R28).
+The booster cancels the capacitance that the pin sees besides its electrode: Cin in
+series with the amplifier's summing node (C_ser, about 10.0 pF at tt from the model's
+terms), the pin wiring (30 fF), the bond pad (25 fF), the ESD pair (52 fF at VPIN),
+the test switches and pin pseudo-resistor, and the MIM arrays' parasitics on the pin
+and on X, which reach the pin about 2.4 times. Cn (81 units) is centred on the
+extracted channel with all of these. Its effective capacitance at the pin is
+-10.02 pF at tt, -10.99 pF at slow and -8.92 pF at fast, and its converter's series
+resistance r is 5.90, 6.80 and 5.26 MOhm, 4.7, 4.9 and 4.4 times R_amp (`model` bench,
+CI), inside the window of 1.7 to 7.5 that keeps a floating pin stable and |Zin| above
+3 GOhm.
 
 ## Noise
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| input noise, 1 Hz to 10 kHz, dry contact (1 MOhm in parallel with 10 nF) | 7.66 uVrms | 6.68 uVrms | 9.50 uVrms |
-| input noise, 1 Hz to 10 kHz, non-contact (1 GOhm in parallel with 20 pF) | 4.91 mVrms | 3.95 mVrms | 6.35 mVrms |
-| pin current noise at 10 Hz, booster on | 1.13 pA/sqrt(Hz) | 0.91 pA/sqrt(Hz) | 1.42 pA/sqrt(Hz) |
-| pin current noise at 100 Hz, booster on | 438 fA/sqrt(Hz) | 360 fA/sqrt(Hz) | 533 fA/sqrt(Hz) |
+| input noise, 1 Hz to 10 kHz, dry contact (1 MOhm in parallel with 10 nF) | 5.19 uVrms | 4.96 uVrms | 6.12 uVrms |
+| input noise, 1 Hz to 10 kHz, non-contact (1 GOhm in parallel with 20 pF) | 0.97 mVrms | 0.89 mVrms | 1.24 mVrms |
+| the same, booster off | 0.67 mVrms | 0.61 mVrms | 0.91 mVrms |
+| pin current noise at 10 Hz, booster on | 257 fA/sqrt(Hz) | 236 fA/sqrt(Hz) | 303 fA/sqrt(Hz) |
+| pin current noise at 100 Hz, booster on | 191 fA/sqrt(Hz) | 177 fA/sqrt(Hz) | 213 fA/sqrt(Hz) (project limit 200) |
+| pin current noise at 100 Hz, booster off | 125 fA/sqrt(Hz) | 115 fA/sqrt(Hz) | 139 fA/sqrt(Hz) |
+| one pin's current at 100 Hz, electrode shorted | 278 fA/sqrt(Hz) | 227 fA/sqrt(Hz) | 407 fA/sqrt(Hz) |
+| model, pin current at 100 Hz / non-contact noise | 191 fA / 1.03 mVrms | 177 fA / 0.95 mVrms | 213 fA / 1.25 mVrms |
 
 Both electrode resistors are noiseless, so the figures are the channel's own. The pin
 current noise is the input density through the non-contact electrode over one
-electrode's |Z| (`noise` bench, CI). Through the non-contact electrode the booster's
-current noise dominates by far, and the electrode's own kT/C is 14 uVrms. This is the
-open finding R31 of the design review.
+electrode's |Z|, the differential measure (`noise` bench, CI). A shorted pin's current
+also carries the booster bias noise that both pins share, which cancels in the
+differential measure while the electrodes match. Through the non-contact electrode the
+booster's current noise still dominates, against the electrode's own kT/C of 14 uVrms
+(note "Booster current noise").
 
-Input-referred density through the dry contact at tt (`noise_density.png`):
-3.5 uV/sqrt(Hz) at 1 Hz, 1.06 uV/sqrt(Hz) at 10 Hz, 146 nV/sqrt(Hz) at 100 Hz,
-47 nV/sqrt(Hz) at 1 kHz and 32 nV/sqrt(Hz) at 10 kHz (signoff sim noise, tt, on
-afe47c0). The OTA's own share, from
-the model's block run, is 25 nV/sqrt(Hz) white with a flicker corner of 2.8 kHz,
-4.8 uVrms over the band.
+The OTA's own share, from the model's block run, is about 25 nV/sqrt(Hz) white with a
+flicker corner near 2.8 kHz at tt (`model` bench).
 
 ## Stability and lead-off
 
 The OTA and CMFB loops have 83 to 94 degrees of phase margin (table above), and the
-channel shows no oscillation through either electrode model. The stability of a pin
-with its electrode lifted and the recovery after lead-off are not measured: the `kick`
-bench stops 0.52 ms after a 10 mV step into the floating pin (design review R3), and
-the `leadoff` run is not built. Both are listed in `signoff/pending`.
+channel shows no oscillation through either electrode model. In the INP booster-on
+test state, with the pin floating on Cinj, the lowest Re{Y_pin} is -58, -57 and
+-64 nS at tt, slow and fast and the `stab` bench finds no resonance with zeta below
+0.65. A 10 mV step on TIN into the floating pin in each booster-on state leaves a ring
+of at most 0.19 % of its peak 5 ms later (`tin_step`, CI). Between the release and the
+step the output drifts by up to 0.34 V at tt, because X is not yet held within a test
+state (design review R37). The stability of a pin with its electrode lifted in normal
+mode and the recovery after lead-off are not measured: the `leadoff` run is not built
+(`signoff/pending`).
 
 ## Area
 
@@ -161,12 +170,12 @@ Areas of the drawn leaves as signoff reports them in each leaf's own configurati
 | block | instances | area each | area |
 |---|---|---|---|
 | ota | 1 | 23,542 um2 | 23,542 um2 |
-| cmfb | 1 | 651 um2 | 651 um2 |
-| booster | 2 | 33,404 um2 | 66,808 um2 |
+| cmfb | 1 | 9,026 um2 | 9,026 um2 |
+| booster | 2 | 48,635 um2 | 97,270 um2 |
 | pseudo_res | 10 | 968 um2 | 9,677 um2 |
 | cap_in | 1 | 51,232 um2 | 51,232 um2 |
 | cap_booster | 1 | 86,266 um2 | 86,266 um2 |
-| drawn leaves | | | 238,176 um2 (0.238 mm2) |
+| drawn leaves | | | 277,013 um2 (0.277 mm2) |
 
 `bias`, `icmfb` and `test_inject` are not drawn. Their MIM capacitors (Cs of 4 pF in
 `icmfb`, Cinj of 1 pF) take about 3,300 um2 of unit area. The channel itself is not
@@ -208,11 +217,11 @@ routed design has 116 standard cells after timing repair, 20 of them flip-flops,
 ## Curves
 
 - `gain.png`: differential gain against frequency, tt, extracted (signoff sim ac, tt,
-  on afe47c0).
+  on e0c1733, by `make plots`).
 - `zin.png`: |Zin| of each pin against frequency, booster on and off, tt, extracted
-  (signoff sim ac, tt, with `--at bst_on=0` for booster off, on afe47c0).
+  (signoff sim ac, tt, with `--at bst_on=0` for booster off, on e0c1733).
 - `noise_density.png`: input-referred noise density through the dry contact, tt,
-  extracted (signoff sim noise, tt, on afe47c0).
+  extracted (signoff sim noise, tt, on e0c1733).
 - `mc_spread.png`: |Zin| and gain of the 90 mismatch samples at 1.08 V and 0 C (CI).
 - `ota.png`, `cmfb.png`, `booster.png`, `pseudo_res.png`, `cap_in.png`,
   `cap_booster.png`: the drawn leaves.
