@@ -39,7 +39,7 @@ Failure and fix
 - Fix: the per-pin enable above. The booster, the OTA, the CMFB and the bias are
   unchanged. ``testmode`` was not rerun, so the ratio row is not shown here.
 
-A hand run of an earlier listing of ``tin_step`` at tt, with the INN booster's
+A separate run of an earlier listing of ``tin_step`` at tt, with the INN booster's
 switch wired to EN_P so that both boosters were on in the INP state, showed the
 mechanism: after the step the held INN fell by 12 mV and OUTN dropped to 0.28 V. With
 the per-pin enable the held pin moves by at most 0.7 mV at every corner. Neither run
@@ -143,6 +143,6 @@ resonances with zeta below about 0.65 are detected.
   fast), with its minimum at 3.2 kHz at tt and 4.0 kHz at fast, where the pin's capacitance has risen from 1.2 pF at
   100 Hz to 6 to 7 pF (the same deck with the curves written out, tt and fast).
 - No resonance is found at any corner. A 10th-order rational fit of the tt response,
-  run by hand on those curves, gives only real poles (36 and 72 kHz above 0.05 Hz).
+  run on those curves outside the benches, gives only real poles (36 and 72 kHz above 0.05 Hz).
 - The detector was checked on RLC decks with known answers: zeta 0.158, 0.032, -0.032
   and 0.63 read 0.158, 0.032, -0.032 and 0.59, and a notch was rejected.

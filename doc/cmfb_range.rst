@@ -45,7 +45,7 @@ less 3/5 of that of D2, and it sets the current of MNT2, the OTA's controlled ta
      - feedforward from OUTP and OUTN to D2
 
 The currents come from an operating point of the schematic leaf with both outputs at
-VCM, in a hand run at tt that is not one of the project's benches. The leaf draws
+VCM, in a separate run at tt that is not one of the project's benches. The leaf draws
 about 0.34 uA, as the previous one did.
 
 Normal operation
@@ -68,11 +68,11 @@ against vcm_mv below). The previous leaf left it 21, 8 and 27 mV high.
 The tails are long stacks because SA rises with OUTP. A tail whose current followed
 its drain would add that change to D1 at large differential output and show it as a
 common-mode shift. With single bias units the shift at 0.6 V differential was about
-twice as large in the hand runs.
+twice as large in the separate runs.
 
 MD works at about 1 uS into the gate of MNT2 (about 0.2 pF), a pole near 0.6 MHz.
 Without feedforward, an earlier schematic of this leaf left the CMFB loop 57 deg of
-margin at tt in a hand run of ``stab``. Three units from each output to D2 carry the
+margin at tt in a separate run of ``stab``. Three units from each output to D2 carry the
 common mode past the sense pairs, and through MM2 and MN4 they put a zero on that
 pole. The differential output cancels on D2. The units load each output by 0.3 pF
 more, so the OTA's loop crosses over at 9.7 kHz instead of 10.4 kHz and the upper
@@ -125,7 +125,7 @@ Failure and fix
 - Fix: the leaf above, with the sense pairs in strong inversion, long tail stacks, the
   D2 copy for the gain and the feedforward units for the margin.
 
-.. list-table:: Gain from the output common mode to VCMFB against the differential output, schematic leaf, tt (hand DC runs, outputs from ideal sources)
+.. list-table:: Gain from the output common mode to VCMFB against the differential output, schematic leaf, tt (separate DC runs, outputs from ideal sources)
    :header-rows: 1
 
    * - differential output
@@ -234,7 +234,7 @@ and at fast, OUTP clipped at its rail at tt, and the summing nodes moved 2 to 3 
 apart. After, the common mode stays within 15 mV of VCM at tt and the summing nodes
 within 0.15 mV of each other, which is the OTA's finite gain at this swing.
 
-No corner reaches 0.8 V differential with this tone. In a hand run of this section
+No corner reaches 0.8 V differential with this tone. In a separate run of this section
 with its waveforms saved (tt, on the previous commit), the output peaked about 50 deg
 ahead of the tone while the summing nodes stayed at virtual ground. The feedback
 network itself therefore limits the swing at 100 Hz, most likely the pseudo-resistor

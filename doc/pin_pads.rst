@@ -149,7 +149,7 @@ The leakage flows through the pin's pseudo-resistor when the pin has no other DC
 through 1 kOhm, and its released operating point puts them 0.7, 0.6 and 1.1 uV above
 VPIN at tt, slow and fast. For the floating pin we took v(inp) - v(xdut.vpin) from the
 released operating point of the ``ac`` deck with each source coupled through 20 pF
-instead of 1 kOhm (signoff's deck run by hand with ngspice, not a bench):
+instead of 1 kOhm (signoff's deck run with ngspice outside signoff, not a bench):
 
 .. list-table::
    :header-rows: 1
