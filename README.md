@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off tool of this machine, and only its ver
 `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE `d_cosim` and the Icarus
 `ivlng` bridge, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
-The plots need matplotlib (Debian's python3-matplotlib).
+The plots and their unit test need matplotlib (Debian's python3-matplotlib), which `.ci/run` installs where it is missing.
 
 On a fresh machine:
 
