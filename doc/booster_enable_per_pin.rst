@@ -146,3 +146,42 @@ resonances with zeta below about 0.65 are detected.
   run on those curves outside the benches, gives only real poles (36 and 72 kHz above 0.05 Hz).
 - The detector was checked on RLC decks with known answers: zeta 0.158, 0.032, -0.032
   and 0.63 read 0.158, 0.032, -0.032 and 0.59, and a notch was rejected.
+
+In the test mode run
+--------------------
+
+The clean-clone CI run of 1e74f3c keeps ``testmode``'s record of the differential
+output. Inside each state, with the first 10 ms after its edge left out, we fitted the
+100 Hz tone, its second harmonic and a quadratic trend to each 10 ms and took the
+largest residual (a calculation on that record, not a bench):
+
+.. list-table:: Largest residual in a state, mV peak to peak (CI run of 1e74f3c)
+   :header-rows: 1
+
+   * - corner
+     - INP off
+     - INP on
+     - INN off
+     - INN on
+   * - tt
+     - 0.67
+     - 6.1
+     - 0.55
+     - 9.5
+   * - slow
+     - 0.91
+     - 6.7
+     - 0.51
+     - 4.6
+   * - fast
+     - 1.8
+     - 11.1
+     - 1.4
+     - 14.4
+
+The residuals lie at 300 to 600 Hz, the settling from the state edges, and no
+booster-on state shows the 3.2 kHz limit cycle of 916 mV peak to peak that the same
+bench gave before the per-pin enable. The outputs still drift within the states (by
+up to 240 mV at fast), and the run at tt still stops 4.6 ms after the sequence's last
+edge, where the outputs reach their rails; both belong to the test mode's own faults
+(design review R24, R25 and R37's hold of X).

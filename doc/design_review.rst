@@ -333,7 +333,11 @@ not built yet and are listed in ``signoff/pending``.
        inversion the output common mode stays within 18 mV of VCM at 0.4 V
        differential, where it rose by 146 mV at tt before (signoff sim tran, note
        "Linear range of the output common-mode feedback"). ``testmode`` now runs through
-       all four states at every corner: slow and fast read ratios of 10.0 and 7.83, and
-       tt stops 4.6 ms after the sequence's last edge (CI run of e0c1733). The
-       waveforms of that run were not kept, so whether the INP booster-on state still
-       oscillates is not read from it
+       all four states at every corner: slow and fast read ratios of 9.79 and 7.83, and
+       tt stops 4.6 ms after the sequence's last edge (CI runs of e0c1733 and
+       1e74f3c). In the waveforms of the run of 1e74f3c no booster-on state oscillates
+       at any corner: with the tone, its second harmonic and a quadratic trend fitted
+       to each 10 ms inside a state, the largest residual is 6.1 and 9.5 mV peak to
+       peak in the INP and INN booster-on states at tt, 6.7 and 4.6 at slow and 11.1
+       and 14.4 at fast, at 300 to 600 Hz (a calculation on that run's record). The
+       output leaves its range only after the sequence ends

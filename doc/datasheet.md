@@ -13,7 +13,8 @@ through an on-chip 1 pF capacitor into one input at a time with the booster off 
 so that the boosting can be confirmed from an amplitude ratio without a gigaohm meter.
 
 Every figure below names its run. "CI" is the clean-clone run of `.ci/run` on commit
-e0c1733 (3415 s on 8 cores), which runs `signoff run signoff/vilbiofront.toml` with
+1e74f3c (2294 s on 8 cores; at the digits given here its figures agree with the earlier
+run of e0c1733, on the same circuits and benches), which runs `signoff run signoff/vilbiofront.toml` with
 the six drawn leaves (`ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in`, `cap_booster`)
 extracted and `bias`, `icmfb` and `test_inject` as schematics with estimated wire
 loads, the input pads and their ESD included. The all-schematic runs of earlier
@@ -98,7 +99,7 @@ specification's limit and stand in `signoff/pending`.
 | largest output common-mode error over +/-0.58 V differential (`tran`) | printed | 14.1 mV | 30.4 mV | 6.4 mV |
 | start-up deviation after a supply ramp | at most 50 mV | 1.45 mV | 11.7 mV | 5.69 mV |
 | ring 5 ms after a 10 mV TIN step, booster-on test states (`tin_step`) | at most 10 % (project) | 0.19 % | 0.010 % | 0.098 % |
-| test-mode ratio, booster on over off | at least 5 | stops at 0.434 s | 10.0 (fit residual 38 %) | 7.83 (fit residual 91 %) |
+| test-mode ratio, booster on over off | at least 5 | stops at 0.434 s | 9.79 (fit residual 38 %) | 7.83 (fit residual 91 %) |
 | mismatch yield at 1.08 V, 0 C (`mc`) | 27 of 30 | 8 of 30 give a value, all pass | 4 of 30 give a value, all pass | 25 of 30 give a value, all pass |
 | model against transistors, non-contact, 100 Hz | at most 0.5 dB | 0.084 dB | 0.080 dB | 0.102 dB |
 
@@ -222,6 +223,6 @@ routed design has 116 standard cells after timing repair, 20 of them flip-flops,
   (signoff sim ac, tt, with `--at bst_on=0` for booster off, on e0c1733).
 - `noise_density.png`: input-referred noise density through the dry contact, tt,
   extracted (signoff sim noise, tt, on e0c1733).
-- `mc_spread.png`: |Zin| and gain of the 90 mismatch samples at 1.08 V and 0 C (CI).
+- `mc_spread.png`: |Zin| and gain of the 90 mismatch samples at 1.08 V and 0 C (CI run of e0c1733).
 - `ota.png`, `cmfb.png`, `booster.png`, `pseudo_res.png`, `cap_in.png`,
   `cap_booster.png`: the drawn leaves.
