@@ -1,4 +1,4 @@
-* vilbiofront stab: loop gains of the OTA and CMFB loops, and the test state's pin
+* vilbiofront stab: loop gains of the OTA and CMFB loops, and the pins of the four test states
 
 .include spice/vilbiofront.spice
 .include spice/wire_loads.spice
@@ -56,16 +56,19 @@ iinject_n 0 loop_outn dc 0 ac 0
 vbreak_m icm_drv icm_m dc 0 ac 0
 iinject_m 0 icm_m dc 0 ac 0
 
-* TEST STATE
-* A second channel in the INP booster-on test state: INP floats on Cinj and the
-* channel's own switches, INN is held, and only the INP booster is on. It shares the
-* harness's reset solution and is released on its own for the last two analyses.
+* TEST STATES
+* A second channel in the test states. It is read in the INP booster-on state: INP
+* floats on Cinj and the channel's own switches, INN is held, and only the INP booster
+* is on. It shares the harness's reset solution and is released on its own. The INN
+* booster-on, INP booster-off and INN booster-off states follow from listings with its
+* controls changed, each with a reset point of its own seeded by the shared one.
 xstate state_inp state_inn state_outp state_outn state_tin state_iref rst_n state_inj_p state_inj_n state_hold_p state_hold_n state_bst_en vdd 0 vilbiofront
 iref_state vdd state_iref 100n
 cpad_state_iref state_iref 0 1p
 cload_state_p state_outp 0 2p
 cload_state_n state_outn 0 2p
 ipin_state 0 state_inp dc 0 ac 0
+ipin_state_n 0 state_inn dc 0 ac 0
 vtin_state tin_state_d 0 dc {vdd/2} ac 0
 rtin_state tin_state_d state_tin 1k
 cpad_state_tin state_tin 0 1p
@@ -208,73 +211,103 @@ meas ac m_ugf_icmfb when t_db=0 fall=last
 meas ac m_pm_icmfb find margin when t_db=0 fall=last
 set icmfb = $curplot
 
-* RELEASE OF THE TEST STATE
-shell cp both.sp flat.sp
-shell cp reset_both.txt reset_op.txt
-shell sed -i -e /loop/d -e /icm_/d -e /ota_/d flat.sp reset_op.txt
-shell sh "$ROOT/benches/release_op.sh"
-source released.sp
-optran 1 0 0 0 10n 0
-op
-let state_points = 0
-let state_points = length(v(state_outp))
-if state_points = 0
-  echo "release: Newton found no operating point of the test state; the run ends here"
-  quit 1
-end
-let state_dev = max(abs(v(xstate.inp_s) - v(state_outn)), abs(v(xstate.inn_s) - v(state_outp)))
-let state_dev = max(state_dev, max(abs(v(xstate.xp) - v(xstate.gp)), abs(v(xstate.xn) - v(xstate.gn))))
-let state_dev = max(state_dev, max(abs(v(xstate.gpp) - v(xstate.vbp)), abs(v(xstate.gpn) - v(xstate.vbp))))
-let state_dev = max(state_dev, abs(v(xstate.a) - v(xstate.m)))
-let test_op_dev_mv = state_dev*1e3
-set state_released = $curplot
+* STATES OF THE TEST-STATE CHANNEL
+* 0: INP booster on, 1: INN booster on, 2: INP booster off, 3: INN booster off. The
+* floating pin is INP in states 0 and 2 and INN in 1 and 3. test_state.sh writes the
+* channel's listing in each state; its reset point is solved from the shared one, and
+* then released by Newton alone; when Newton fails the run ends there.
+setplot new
+set states = $curplot
+let dev = vector(4)*0
+let re_min = vector(4)*0
+let count = vector(4)*0
+let zeta_low = vector(4)*0
+let f_low = vector(4)*0
 
-* TEST-STATE PIN
-alter ipin_state acmag=1
-ac dec 40 0.1 10meg
-let y_state = 1/v(state_inp)
-let test_re_min_ns = vecmin(real(y_state))*1e9
-set test_pin = $curplot
-
-* TEST-STATE RESONANCES
-* Near a pole x_p in the plane of x = ln(w), ln H is -ln(x - x_p) plus a smooth
-* background, and its second difference e over the step h is -ln(1 - h^2/(x - x_p)^2)
-* whatever a linear background adds. Every peak of |e| above 2 h^2 (zeta below about
-* 0.65, where a lone real pole gives 0.4 h^2) that is the largest within 10 steps is
-* taken as a pole if ln|H| bends down there (Re e < 0) and skipped as a zero if not.
-* x - x_p then follows from e, with the sign that predicts the next point, and the
-* pole s = j exp(x_p) has f = exp(Re x_p)/(2 pi) and zeta = sin(Im x_p), negative in
-* the right half-plane.
-alter ipin_state acmag=0
-alter vtin_state acmag=1
-ac dec 200 0.1 10meg
-let gain_tin = (v(state_outp) - v(state_outn))/v(state_tin)
-let points = length(gain_tin)
-let h = ln(10)/200
-let x = ln(2*pi*real(frequency))
-let d = ln(gain_tin[1,points-1]/gain_tin[0,points-2])
-let e = d[1,points-2] - d[0,points-3]
-let found = 0
-let res_f = vector(4)*0
-let res_zeta = vector(4)*0
-let j = 10
-while j lt points - 13
-  let peak = mag(e[j])
-  if (peak gt 2*h^2) and (peak ge vecmax(mag(e[j-10,j+10]))) and (real(e[j]) lt 0)
-    let z = sqrt(h^2/(1 - exp(-e[j])))
-    if mag(e[j+1] + ln(1 - h^2/(h - z)^2)) lt mag(e[j+1] + ln(1 - h^2/(z + h)^2))
-      let z = -z
-    end
-    if found lt 4
-      let res_f[found] = exp(real(x[j+1] - z))/(2*pi)
-      let res_zeta[found] = sin(imag(x[j+1] - z))
-    end
-    let found = found + 1
+foreach st 0 1 2 3
+  shell sh "$ROOT/benches/test_state.sh" $st
+  shell sh "$ROOT/benches/warm_start.sh" seed
+  source reset.sp
+  op
+  wrnodev reset_op.txt
+  shell sh "$ROOT/benches/release_op.sh"
+  source released.sp
+  optran 1 0 0 0 10n 0
+  op
+  let state_points = 0
+  let state_points = length(v(state_outp))
+  if state_points = 0
+    echo "release: Newton found no operating point of test state $st; the run ends here"
+    quit 1
   end
-  let j = j + 1
+  let state_dev = max(abs(v(xstate.inp_s) - v(state_outn)), abs(v(xstate.inn_s) - v(state_outp)))
+  let state_dev = max(state_dev, max(abs(v(xstate.xp) - v(xstate.gp)), abs(v(xstate.xn) - v(xstate.gn))))
+  let state_dev = max(state_dev, max(abs(v(xstate.gpp) - v(xstate.vbp)), abs(v(xstate.gpn) - v(xstate.vbp))))
+  let state_dev = max(state_dev, abs(v(xstate.a) - v(xstate.m)))
+  set state_op = $curplot
+
+  * FLOATING PIN
+  if ($st = 0) or ($st = 2)
+    alter ipin_state acmag=1
+    ac dec 40 0.1 10meg
+    let y_state = 1/v(state_inp)
+    alter ipin_state acmag=0
+  else
+    alter ipin_state_n acmag=1
+    ac dec 40 0.1 10meg
+    let y_state = 1/v(state_inn)
+    alter ipin_state_n acmag=0
+  end
+  let state_re_min = vecmin(real(y_state))
+  set state_pin = $curplot
+
+  * RESONANCES
+  * Near a pole x_p in the plane of x = ln(w), ln H is -ln(x - x_p) plus a smooth
+  * background, and its second difference e over the step h is -ln(1 - h^2/(x - x_p)^2)
+  * whatever a linear background adds. Every peak of |e| above 2 h^2 (zeta below about
+  * 0.65, where a lone real pole gives 0.4 h^2) that is the largest within 10 steps is
+  * taken as a pole if ln|H| bends down there (Re e < 0) and skipped as a zero if not.
+  * x - x_p then follows from e, with the sign that predicts the next point, and the
+  * pole s = j exp(x_p) has f = exp(Re x_p)/(2 pi) and zeta = sin(Im x_p), negative in
+  * the right half-plane. The state keeps the pole of lowest zeta.
+  alter vtin_state acmag=1
+  ac dec 200 0.1 10meg
+  alter vtin_state acmag=0
+  let gain_tin = (v(state_outp) - v(state_outn))/v(state_tin)
+  let points = length(gain_tin)
+  let h = ln(10)/200
+  let x = ln(2*pi*real(frequency))
+  let d = ln(gain_tin[1,points-1]/gain_tin[0,points-2])
+  let e = d[1,points-2] - d[0,points-3]
+  let found = 0
+  let low_zeta = 1
+  let low_f = 0
+  let j = 10
+  while j lt points - 13
+    let peak = mag(e[j])
+    if (peak gt 2*h^2) and (peak ge vecmax(mag(e[j-10,j+10]))) and (real(e[j]) lt 0)
+      let z = sqrt(h^2/(1 - exp(-e[j])))
+      if mag(e[j+1] + ln(1 - h^2/(h - z)^2)) lt mag(e[j+1] + ln(1 - h^2/(z + h)^2))
+        let z = -z
+      end
+      let pole_zeta = sin(imag(x[j+1] - z))
+      if pole_zeta lt low_zeta
+        let low_zeta = pole_zeta
+        let low_f = exp(real(x[j+1] - z))/(2*pi)
+      end
+      let found = found + 1
+    end
+    let j = j + 1
+  end
+  set state_tin = $curplot
+
+  setplot $states
+  let dev[$st] = {$state_op}.state_dev
+  let re_min[$st] = {$state_pin}.state_re_min
+  let count[$st] = {$state_tin}.found
+  let zeta_low[$st] = {$state_tin}.low_zeta
+  let f_low[$st] = {$state_tin}.low_f
 end
-let test_resonances = found
-set test_tin = $curplot
 
 * FIGURES
 * opfigures.py prints them once the log shows that every operating point converged.
@@ -286,28 +319,44 @@ let ugf_cmfb_khz = {$common}.m_ugf_cmfb/1e3
 let pm_icmfb_deg = {$icmfb}.m_pm_icmfb
 let ugf_icmfb_khz = {$icmfb}.m_ugf_icmfb/1e3
 print op_dev_mv pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz pm_icmfb_deg ugf_icmfb_khz > figures.txt
-let test_op_dev_mv = {$state_released}.test_op_dev_mv
-let test_re_min_ns = {$test_pin}.test_re_min_ns
-print test_op_dev_mv test_re_min_ns test_resonances >> figures.txt
-if found gt 0
-  let test_f1_hz = res_f[0]
-  let test_zeta1 = res_zeta[0]
-  print test_f1_hz test_zeta1 >> figures.txt
+* Per test state: its operating point's largest deviation, the floating pin's lowest
+* Re{Y_pin}, the number of resonances with zeta below about 0.65, and the lowest zeta
+* with its frequency where there is one.
+setplot $states
+let test_inp_on_op_dev_mv = dev[0]*1e3
+let test_inn_on_op_dev_mv = dev[1]*1e3
+let test_inp_off_op_dev_mv = dev[2]*1e3
+let test_inn_off_op_dev_mv = dev[3]*1e3
+let test_inp_on_re_min_ns = re_min[0]*1e9
+let test_inn_on_re_min_ns = re_min[1]*1e9
+let test_inp_off_re_min_ns = re_min[2]*1e9
+let test_inn_off_re_min_ns = re_min[3]*1e9
+let test_inp_on_resonances = count[0]
+let test_inn_on_resonances = count[1]
+let test_inp_off_resonances = count[2]
+let test_inn_off_resonances = count[3]
+print test_inp_on_op_dev_mv test_inn_on_op_dev_mv test_inp_off_op_dev_mv test_inn_off_op_dev_mv >> figures.txt
+print test_inp_on_re_min_ns test_inn_on_re_min_ns test_inp_off_re_min_ns test_inn_off_re_min_ns >> figures.txt
+print test_inp_on_resonances test_inn_on_resonances test_inp_off_resonances test_inn_off_resonances >> figures.txt
+if count[0] gt 0
+  let test_inp_on_zeta_min = zeta_low[0]
+  let test_inp_on_zeta_f_hz = f_low[0]
+  print test_inp_on_zeta_min test_inp_on_zeta_f_hz >> figures.txt
 end
-if found gt 1
-  let test_f2_hz = res_f[1]
-  let test_zeta2 = res_zeta[1]
-  print test_f2_hz test_zeta2 >> figures.txt
+if count[1] gt 0
+  let test_inn_on_zeta_min = zeta_low[1]
+  let test_inn_on_zeta_f_hz = f_low[1]
+  print test_inn_on_zeta_min test_inn_on_zeta_f_hz >> figures.txt
 end
-if found gt 2
-  let test_f3_hz = res_f[2]
-  let test_zeta3 = res_zeta[2]
-  print test_f3_hz test_zeta3 >> figures.txt
+if count[2] gt 0
+  let test_inp_off_zeta_min = zeta_low[2]
+  let test_inp_off_zeta_f_hz = f_low[2]
+  print test_inp_off_zeta_min test_inp_off_zeta_f_hz >> figures.txt
 end
-if found gt 3
-  let test_f4_hz = res_f[3]
-  let test_zeta4 = res_zeta[3]
-  print test_f4_hz test_zeta4 >> figures.txt
+if count[3] gt 0
+  let test_inn_off_zeta_min = zeta_low[3]
+  let test_inn_off_zeta_f_hz = f_low[3]
+  print test_inn_off_zeta_min test_inn_off_zeta_f_hz >> figures.txt
 end
 .endc
 .end

@@ -105,23 +105,26 @@ The trains stop 3 ms after the step, although at tt the rising output stays with
 point and 23 s for a transient of about 4200 points, three quarters of them in the
 trains, so a corner takes about 95 s instead of the intended minute.
 
-Pin of the test state in stab
------------------------------
+Pins of the test states in stab
+-------------------------------
 
-``stab`` carries a second channel in the INP booster-on state, released on its own
-from the reset solution that it shares with the loop harness. At slow the released
-Newton does not converge with both circuits in one matrix. The deck prints Re{Y_pin}
-of the floating INP over 0.1 Hz to 10 MHz and the resonances of TIN to the
-differential output, taken from the log-derivative of the .ac response. Only
-resonances with zeta below about 0.65 are detected.
+``stab`` carries a second channel in the test states, released on its own from the
+reset solution that it shares with the loop harness. At slow the released Newton does
+not converge with both circuits in one matrix. For each state the deck prints the
+operating point's largest deviation, Re{Y_pin} of the floating pin over 0.1 Hz to
+10 MHz and the resonances of TIN to the differential output, taken from the
+log-derivative of the .ac response. Only resonances with zeta below about 0.65 are
+detected; where one is found, the lowest zeta and its frequency are printed.
 
-.. list-table:: stab, test state (signoff sim stab, each corner)
+The first cut covered the INP booster-on state only:
+
+.. list-table:: stab, INP booster-on state only (signoff sim stab, each corner, before the four states)
    :header-rows: 1
 
    * - corner
-     - test_op_dev_mv
-     - test_re_min_ns
-     - test_resonances
+     - op deviation, mV
+     - lowest Re{Y_pin}, nS
+     - resonances
      - wall time
    * - tt
      - 2.83
@@ -138,6 +141,53 @@ resonances with zeta below about 0.65 are detected.
      - -65.1
      - 0
      - 39 s
+
+All four states now run: INP and INN with the booster on and off. ``benches/test_state.sh``
+writes the channel's listing in each state, its reset point is solved from the shared
+one, and that point seeds the release.
+
+- Failure: releasing the INN state straight from the INP state's reset nodesets, by
+  changing the control sources in the loaded circuit, gave NaN on every bias node at
+  tt. Dropping the logic nodes' nodesets, whose INP levels fight the INN controls,
+  left even the INP state without a solution.
+- Cause: the released Newton runs without gmin or source stepping, and needs a start
+  that holds every node near its answer, the logic levels included.
+- Fix: each state solves its own reset point first, seeded by the shared one without
+  the logic nodes, and its release then takes nodesets for every node from that
+  point.
+
+.. list-table:: stab, four test states (signoff sim stab, each corner)
+   :header-rows: 1
+
+   * - corner
+     - state
+     - op deviation, mV
+     - lowest Re{Y_pin}, nS
+     - resonances
+   * - tt
+     - INP on, INN on, INP off, INN off
+     - 2.74, 2.58, 2.40, 2.47
+     - -58.0, -57.9, -0.0004, -0.0004
+     - 0, 0, 0, 0
+   * - slow
+     - INP on, INN on, INP off, INN off
+     - 1.21, 1.27, 1.63, 1.21
+     - -56.5, -56.3, +0.0001, +0.0001
+     - 0, 0, 0, 0
+   * - fast
+     - INP on, INN on, INP off, INN off
+     - 2.59, 2.61, 2.61, 2.61
+     - -64.1, -63.6, -0.0022, -0.0022
+     - 0, 0, 0, 0
+
+No state has a resonance with zeta below about 0.65 at any corner, so the servo's
+resonance at X, which the TIN path passes through the pin and Cb, is damped in every
+state (the TIN path reaches X through the pin and Cb). With the booster off the floating pin has no negative conductance worth the
+name (within 3 pS of zero). The bench took 226, 249 and 123 s at tt, slow and fast,
+against 40 to 50 s for the INP state alone, with a clean-clone CI run going on at the
+same time. Each state reads the 19 MB listing twice.
+
+In the INP booster-on state, from the first cut's runs:
 
 - The conductance is negative from about 110 Hz to 6 kHz at tt (150 Hz to 8 kHz at
   fast), with its minimum at 3.2 kHz at tt and 4.0 kHz at fast, where the pin's capacitance has risen from 1.2 pF at

@@ -317,18 +317,20 @@ not built yet and are listed in ``signoff/pending``.
      - g is 34, 29 and 39 pS at tt, slow and fast in the released operating point.
        ``ac`` prints zeta from X's resonance: 0.47 at fast with a low-impedance
        source, no peak (zeta above 0.7) in every other case, and |Zin| 6.77, 6.39 and
-       3.98 GOhm (signoff sim ac, three corners). The servo device is not
-       degenerated to 2 nS (G0 57, 34 and 103 nS); this stays pending
+       3.98 GOhm (signoff sim ac, three corners). In each of the four test states
+       ``stab`` finds no resonance with zeta below about 0.65 from TIN to the output
+       (signoff sim stab, three corners). The servo device is not degenerated to
+       2 nS (G0 57, 34 and 103 nS); this stays pending
    * - R37
      - the booster-on test state oscillates at tt
      - high
      - per-pin booster enable in ``test_inject``, the ``tin_step`` bench, the CMFB's
        linear range
-     - ``tin_step`` rings by 0.33%, 0.032% and 0.21% of its peak 5 ms after a 10 mV TIN
-       step at tt, slow and fast, and ``stab`` finds no resonance with zeta below 0.65
-       in the INP booster-on state, whose lowest Re{Y_pin} is -59, -58 and -65 nS
-       (signoff sim tin_step and stab, three corners, note "Per-pin booster enable in
-       test mode"). X is not yet held within a state: the output drifts by up to
+     - ``tin_step`` rings by 0.19%, 0.010% and 0.098% of its peak 5 ms after a 10 mV TIN
+       step at tt, slow and fast (CI run of 1e74f3c). ``stab`` finds no resonance with zeta below 0.65
+       in any of the four test states at any corner, and the booster-on states' lowest
+       Re{Y_pin} is -58, -56 and -64 nS at tt, slow and fast (signoff sim stab, three
+       corners, note "Per-pin booster enable in test mode"). X is not yet held within a state: the output drifts by up to
        342 mV in the 10 ms before the step at tt. With the CMFB's sense pairs in strong
        inversion the output common mode stays within 18 mV of VCM at 0.4 V
        differential, where it rose by 146 mV at tt before (signoff sim tran, note

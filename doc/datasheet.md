@@ -153,10 +153,11 @@ flicker corner near 2.8 kHz at tt (`model` bench).
 ## Stability and lead-off
 
 The OTA and CMFB loops have 83 to 94 degrees of phase margin (table above), and the
-channel shows no oscillation through either electrode model. In the INP booster-on
-test state, with the pin floating on Cinj, the lowest Re{Y_pin} is -58, -57 and
--64 nS at tt, slow and fast and the `stab` bench finds no resonance with zeta below
-0.65. A 10 mV step on TIN into the floating pin in each booster-on state leaves a ring
+channel shows no oscillation through either electrode model. In each of the four
+test states the `stab` bench finds no resonance with zeta below 0.65 from TIN to the
+output. With its pin floating on Cinj, the lowest Re{Y_pin} is -58, -57 and -64 nS at
+tt, slow and fast in the INP booster-on state and -58, -56 and -64 nS in the INN one;
+in the booster-off states it is within 3 pS of zero (`stab`, CI). A 10 mV step on TIN into the floating pin in each booster-on state leaves a ring
 of at most 0.19 % of its peak 5 ms later (`tin_step`, CI). Between the release and the
 step the output drifts by up to 0.34 V at tt, because X is not yet held within a test
 state (design review R37). The stability of a pin with its electrode lifted in normal
