@@ -52,19 +52,22 @@ state. Most mismatch samples at 0 C have no operating point. The design notes in
 
 ## Results
 
-Figures are from the CI run (`.ci/run`) on a clean clone of commit 1e74f3c, which ran
+Figures are from the CI run (`.ci/run`) on a clean clone of commit b811f27, which ran
 `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn leaves
 extracted and `bias`, `icmfb` and `test_inject` as schematics, caught the three planted
 faults, and ended SIGNOFF OPEN: every row that is not met or not measured is on the
-pending list with its reason. Its figures agree, at the digits in the table, with those of
-the earlier clean-clone run of e0c1733, whose circuits and benches it shares.
+pending list with its reason. Its values.csv is the same as that of the clean-clone run of
+1e74f3c, and both agree, at the digits in the table, with the earlier run of e0c1733;
+the three share their circuits, and b811f27 adds the three other test states to `stab`.
 
-That CI run took 2294 s (38 minutes) on 8 cores, over the 30 minutes that the budget
-allows (`signoff/pending`, ci_run_time). The channel's benches took 1846 s. From the times
-of their files the mismatch run took about 6,600 core-seconds (73 s a sample), each
-test-mode run about 970 s, each `tran` and `startup` run about 420 s, each `model` run
-about 150 s and each `tin_step` run about 110 s; `ac`, `noise`, `stab` and `power` took
-15 to 65 s a run. The planted faults' reruns took 403 s.
+That CI run took 2616 s (44 minutes) on 8 cores, over the 30 minutes that the budget
+allows (`signoff/pending`, ci_run_time). The channel's benches took 2165 s. From the times
+of their files the mismatch run took about 7,200 core-seconds (80 s a sample), each
+test-mode run about 1,110 s, each `tran` run about 540 s, each `startup` run 440 to
+500 s, each `model` run about 165 s, each `stab` run 140 to 290 s and each `tin_step`
+run about 115 s; `ac`, `noise` and `power` took 16 to 48 s a run. The planted faults'
+reruns took 397 s. The run of 1e74f3c, without the three added test states in `stab`,
+took 2294 s.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -87,6 +90,8 @@ about 150 s and each `tin_step` run about 110 s; `ac`, `noise`, `stab` and `powe
 | pm_cmfb | 85.5 deg | 87.0 deg | 82.6 deg | at least 55 deg |
 | input common-mode loop phase margin (printed) | 92.1 deg | 92.1 deg | 92.3 deg | |
 | tin_ring (project row) | 0.19 % | 0.010 % | 0.098 % | at most 10 % |
+| resonances with zeta below 0.65 from TIN, four test states (printed) | none | none | none | |
+| lowest Re{Y_pin} of the floating pin, booster-on test states (printed) | -58.0 nS | -56.5 nS | -64.1 nS | |
 | power | 4.87 uW | | | at most 7 uW (tt) |
 | startup | 1.45 mV | 11.7 mV | 5.69 mV | at most 50 mV |
 | test_ratio | stops at 0.434 s | 9.79 (fit residual 38 %) | 7.83 (fit residual 91 %) | at least 5 |

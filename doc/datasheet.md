@@ -13,8 +13,8 @@ through an on-chip 1 pF capacitor into one input at a time with the booster off 
 so that the boosting can be confirmed from an amplitude ratio without a gigaohm meter.
 
 Every figure below names its run. "CI" is the clean-clone run of `.ci/run` on commit
-1e74f3c (2294 s on 8 cores; at the digits given here its figures agree with the earlier
-run of e0c1733, on the same circuits and benches), which runs `signoff run signoff/vilbiofront.toml` with
+b811f27 (2616 s on 8 cores; its figures are those of the run of 1e74f3c, and at the digits
+given here they agree with the earlier run of e0c1733, on the same circuits), which runs `signoff run signoff/vilbiofront.toml` with
 the six drawn leaves (`ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in`, `cap_booster`)
 extracted and `bias`, `icmfb` and `test_inject` as schematics with estimated wire
 loads, the input pads and their ESD included. The all-schematic runs of earlier
