@@ -56,12 +56,8 @@ iinject_n 0 loop_outn dc 0 ac 0
 vbreak_m icm_drv icm_m dc 0 ac 0
 iinject_m 0 icm_m dc 0 ac 0
 
-* TEST STATES
-* A second channel in the test states. It is read in the INP booster-on state: INP
-* floats on Cinj and the channel's own switches, INN is held, and only the INP booster
-* is on. It shares the harness's reset solution and is released on its own. The INN
-* booster-on, INP booster-off and INN booster-off states follow from listings with its
-* controls changed, each with a reset point of its own seeded by the shared one.
+* TEST-STATE CHANNEL
+* Read in the INP booster-on state; test_state.sh sets the others.
 xstate state_inp state_inn state_outp state_outn state_tin state_iref rst_n state_inj_p state_inj_n state_hold_p state_hold_n state_bst_en vdd 0 vilbiofront
 iref_state vdd state_iref 100n
 cpad_state_iref state_iref 0 1p
@@ -211,11 +207,9 @@ meas ac m_ugf_icmfb when t_db=0 fall=last
 meas ac m_pm_icmfb find margin when t_db=0 fall=last
 set icmfb = $curplot
 
-* STATES OF THE TEST-STATE CHANNEL
-* 0: INP booster on, 1: INN booster on, 2: INP booster off, 3: INN booster off. The
-* floating pin is INP in states 0 and 2 and INN in 1 and 3. test_state.sh writes the
-* channel's listing in each state; its reset point is solved from the shared one, and
-* then released by Newton alone; when Newton fails the run ends there.
+* TEST STATES
+* 0 INP on, 1 INN on, 2 INP off, 3 INN off (booster). Each state needs its own reset
+* point: released from state 0's nodesets, Newton gave NaN.
 setplot new
 set states = $curplot
 let dev = vector(4)*0
@@ -319,9 +313,7 @@ let ugf_cmfb_khz = {$common}.m_ugf_cmfb/1e3
 let pm_icmfb_deg = {$icmfb}.m_pm_icmfb
 let ugf_icmfb_khz = {$icmfb}.m_ugf_icmfb/1e3
 print op_dev_mv pm_ota_deg pm_cmfb_deg ugf_ota_khz ugf_cmfb_khz pm_icmfb_deg ugf_icmfb_khz > figures.txt
-* Per test state: its operating point's largest deviation, the floating pin's lowest
-* Re{Y_pin}, the number of resonances with zeta below about 0.65, and the lowest zeta
-* with its frequency where there is one.
+* Per test state
 setplot $states
 let test_inp_on_op_dev_mv = dev[0]*1e3
 let test_inn_on_op_dev_mv = dev[1]*1e3

@@ -1,11 +1,8 @@
 #!/bin/sh
 set -eu
 
-# Writes flat.sp and warm_op.txt for stab's test-state channel in one state, from
-# both.sp and reset_both.txt (the harness and the channel together, in reset in state
-# 0), for warm_start.sh seed: the channel's reset point in the state is solved from
-# state 0's, and release_op.sh then releases it. States: 0 INP booster on, 1 INN
-# booster on, 2 INP booster off, 3 INN booster off.
+# stab's test-state channel in one state: flat.sp and warm_op.txt for warm_start.sh seed.
+# 0 INP on, 1 INN on, 2 INP off, 3 INN off (booster).
 state=${1:?usage: test_state.sh 0|1|2|3}
 fail() {
     echo "test_state: $1" >&2
@@ -32,9 +29,7 @@ for control in "bst_en $bst" "inj_p $inj_p" "inj_n $inj_n" "hold_p $hold_p" "hol
     sed -i "s/^v$1_state $1_state_d 0 .*/v$1_state $1_state_d 0 $2/" flat.sp
 done
 
-# State 0's logic levels would pull another state's logic the wrong way, so the
-# channel's controls, test_inject's gates and the booster enables carry no nodesets
-# into the reset point. Its own solution then seeds the release with every node.
+# No nodesets on logic: state 0's levels would fight this state's.
 sed -i -e '/xstate\.en_/d' -e '/xstate\.xtest_inject\./d' \
     -e '/state_bst_en/d' -e '/state_inj_/d' -e '/state_hold_/d' warm_op.txt
 echo "test_state: state $state, BST_EN $bst, INJ_P $inj_p, INJ_N $inj_n, HOLD_P $hold_p, HOLD_N $hold_n"

@@ -270,7 +270,8 @@ Third round
 
 Findings on the drawn core and on the plan for the remaining work whose fix has been
 built. The other findings of these rounds (R22 to R27, R30, R32 to R34 and R36) are
-not built yet and are listed in ``signoff/pending``.
+not built yet; the second table below gives what the latest run shows of each, and
+each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,84 @@ not built yet and are listed in ``signoff/pending``.
        peak in the INP and INN booster-on states at tt, 6.7 and 4.6 at slow and 11.1
        and 14.4 at fast, at 300 to 600 Hz (a calculation on that run's record). The
        output leaves its range only after the sequence ends
+
+Findings not built yet
+----------------------
+
+Each figure is from the clean-clone CI run of b811f27 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - planned fix
+     - open: what the latest run shows
+   * - R22
+     - ``startup`` and op_dev cannot see the boosters' state, because G follows X
+     - high
+     - dev_mv on X, the Cn plates, the summing nodes and the output common mode
+       against the released point; the window margins printed beside it
+     - dev_mv still reads 1.45, 11.7 and 5.69 mV at tt, slow and fast on the old
+       definition; no window margin is printed
+   * - R23
+     - the no-oscillation rows cannot see the servo's ring
+     - high
+     - 5 s runs with the tone removed after 1 s, each electrode and the floating pin
+     - not built. The residuals read 0.037 to 0.080% (dry) and 0.013 to 0.019%
+       (non-contact), which a 1 Hz ring would pass; ``ac`` gives zeta 0.47 at fast
+       with a low-impedance source and no peak elsewhere
+   * - R24
+     - the test ratio is counted on fits that do not fit; the clamp releases off zero
+     - high
+     - ratios printed only below 10% residual; release at a zero crossing of TIN
+     - slow reads 9.79 with 38% residual and fast 7.83 with 91%, and both are printed
+   * - R25
+     - every fast large-signal event stops the transient
+     - high
+     - breakpoint trains of a few microseconds from each event until the outputs are
+       linear again
+     - ``testmode`` at tt stops with "timestep too small" at 0.434 s, 4.6 ms after the
+       sequence's last edge. ``startup`` and ``tin_step`` carry trains and run through
+       at every corner
+   * - R26
+     - mismatch samples lose their operating point in the reset state
+     - high
+     - each sample's released point seeded from the nominal reset solution
+     - 53 of 90 samples give no value, at about 80 s a sample
+   * - R27
+     - the yield counts over-cancelled pins as good
+     - medium
+     - ``ok`` also requires cnet_min_pf above zero
+     - ``ok`` checks |Zin| and the gain only; the 37 samples with a value all pass
+   * - R30
+     - leaf benches read bias levels typed from a channel run
+     - medium
+     - each leaf configuration lists ``bias`` and instantiates it
+     - ``ota``, ``cmfb``, ``booster`` and ``pseudo_res`` still read typed levels; their
+       leaf runs pass
+   * - R32
+     - the test tone is below silicon's noise in a hold window
+     - high
+     - a floating-pin ``.noise`` bench (``test_snr``), TIN sized for 10 per window, a
+       lower gain while BUSY
+     - not built; the review's figure stands: a signal-to-noise ratio of 0.10 to 0.28
+       a window at 0.6 mV of TIN
+   * - R33
+     - the large-signal runs never run in CI
+     - high
+     - ``kick``, ``leadoff`` and the 5 s runs as make targets with recorded figures;
+       short event benches in CI
+     - the run's report says "not run, as no row uses them: kick"; no make target yet.
+       ``tin_step`` is the short event bench in CI
+   * - R34
+     - BST_EN changes on the clamp's first edge
+     - medium
+     - BST_EN one clock into the clamp; registered CLAMP_P and CLAMP_N
+     - ``ctrl`` is unchanged; logic_bench reads 0 failures on today's interface
+   * - R36
+     - a nanoampere bias cannot hold the low-voltage chains in reset
+     - medium
+     - seeded released points; reset switches on M and the icmfb lowpass node
+     - not built; the yield reads as under R26

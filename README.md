@@ -59,6 +59,8 @@ faults, and ended SIGNOFF OPEN: every row that is not met or not measured is on 
 pending list with its reason. Its values.csv is the same as that of the clean-clone run of
 1e74f3c, and both agree, at the digits in the table, with the earlier run of e0c1733;
 the three share their circuits, and b811f27 adds the three other test states to `stab`.
+A later clean-clone run on c3d860d, which changed only documents, gave the same values.csv
+in 2393 s.
 
 That CI run took 2616 s (44 minutes) on 8 cores, over the 30 minutes that the budget
 allows (`signoff/pending`, ci_run_time). The channel's benches took 2165 s. From the times
