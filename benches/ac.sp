@@ -20,6 +20,11 @@ rsrc_n src_n probe_n 1k
 * The non-contact electrode's capacitor, left at 1 aF until its run.
 cnc_p src_p probe_p 1e-18
 cnc_n src_n probe_n 1e-18
+* 1e15 H across each source keeps the pins' DC that of the 1 kOhm run, because
+* Newton alone does not always converge with the pins behind 1 GOhm. It is
+* 6e12 Ohm at the lowest frequency swept.
+lnc_p src_p probe_p 1e15
+lnc_n src_n probe_n 1e15
 vim_p probe_p inp 0
 vim_n probe_n inn 0
 

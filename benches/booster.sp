@@ -20,7 +20,7 @@ iref vdd iref 100n
 xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
 * DUT
-* Booster on. Cn is the drawn 6.76 pF of cap_booster at tt. The supply runs
+* Booster on. Cn is the drawn 7.17 pF of cap_booster at tt. The supply runs
 * through its own source, so that the bias copies are not counted.
 * G is tied to X for the operating point, as the servo pseudo-resistor's settle
 * switch ties them in reset: X and G are teraohm nodes, and with them apart the
@@ -28,7 +28,7 @@ xmr0 iref iref 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06
 vsupply vdd vdd_dut dc 0
 xdut x sa sb en en_b g vbnb vbnbc vbpb vbpbc iref vpr vdd_dut 0 booster
 vacquire g x 0
-cn sa sb 6.76p
+cn sa sb 7.17p
 ven en 0 {vdd}
 ven_b en_b 0 0
 

@@ -21,17 +21,19 @@ The transistor core has five rows, from the top:
      - devices
      - arrangement
    * - load
-     - MYD, MXLC, MXL[21:0]
+     - MYD[1:0], MXLC, MXL[21:0]
      - The 22 load devices are one diffusion of 22 fingers from XL2 to VDD, with the
-       inner strips left unwired. MXLC sits beside the XL2 end.
+       inner strips left unwired. MXLC sits beside the XL2 end, and MYD is one
+       two-finger diffusion in the same way.
    * - servo
      - MPE, MS, MG3 and MG4
      - MS beside the Cn switch's PMOS, then the damping mirror as one two-finger
        diffusion GD, VDD, X
    * - converter
-     - MNE, MB, MA, MYS, MG1 and MG2, MGTA and MGTB
-     - MB and MA under the X strip of MS, MNE under MPE, then the damping pair (X, GT,
-       GD) and its tail pair (GT to VSS) at the right end
+     - MNE, MA, MYS[1:0], MG1 and MG2, MGTA and MGTB, MB[3:0]
+     - MA under the X strip of MS, MNE under MPE, then MYS, the damping pair (X, GT,
+       GD) and its tail pair (GT to VSS), and MB as one four-finger diffusion in a
+       p-well of its own at the right end
    * - tail upper
      - MTAC, MTA (seven fingers), MTB (two fingers), MTBC
      - A left and B right, with the cascodes at the outer ends
@@ -52,9 +54,14 @@ The servo's pseudo-resistor and its settle switch (the acquire) are not in this
 cell: they are a pseudo_res cell in the channel, from G to X, so G is a port (note
 "Booster headroom at X", section "Servo resistor").
 
-X is kept within the left part of the core. Its devices (MXLC, MS, MA and MB) have
-their X strips and gates within 19 um of each other, and the damping pair and mirror
-reach X through the tracks of the converter and servo rows. G has its own strap to
+MB sits in an isolated p-well: nBuLay under it and a ring of n-well with its tap on
+VDD, 0.45 um outside MB's own guard ring, which is strapped to SBN. So MB has no body
+effect, and SB follows X by 0.99 at every supply and temperature. The ring and its
+nBuLay keep 1.5 um from the damping tail.
+
+X's drain and servo devices (MXLC, MS and MA) have their X strips within 19 um of each
+other. The damping pair, the mirror and MB's four gates reach X through the tracks of
+the converter and servo rows. G has its own strap to
 the right of X, from those channels up to the G bus of the array, and GD a spine of
 its own beside the mirror. The switching nets stay clear of G:
 
@@ -91,13 +98,13 @@ Results
 -------
 
 ``signoff run signoff/booster.toml`` passes: DRC in the kit's KLayout deck, LVS, and
-the row on the extracted block. The block measures 274.7 x 177.1 um (48,635 um2), of
+the row on the extracted block. The block measures 274.7 x 178.5 um (49,014 um2), of
 which the array takes about 100 um of the height.
 
 The bench ``benches/booster.sp`` holds the bias nets at the levels of the bias leaf at
 each corner, read from the channel's released operating point (signoff sim noise,
 schematic booster and bias, three corners), with a copy of the bias diode MR0 at
-100 nA for VBNY. Cn is an ideal 6.76 pF. G is tied to X by a 0 V source, as the servo
+100 nA for VBNY. Cn is an ideal 7.17 pF. G is tied to X by a 0 V source, as the servo
 pseudo-resistor's settle switch ties them during reset. With them apart, ngspice's
 gmin and source stepping fail on the teraohm nodes and it settles on a collapsed
 state.
@@ -113,21 +120,21 @@ both boosters at tt.
      - slow
      - fast
    * - supply current
-     - 101.7 nA
-     - 81.9 nA
-     - 124.9 nA
+     - 51.6 nA
+     - 43.1 nA
+     - 63.5 nA
    * - X
      - 0.677 V
-     - 0.484 V
+     - 0.483 V
      - 0.890 V
    * - SA
-     - 0.459 V
-     - 0.246 V
-     - 0.690 V
+     - 0.483 V
+     - 0.278 V
+     - 0.707 V
    * - SB
-     - 0.498 V
-     - 0.271 V
-     - 0.753 V
+     - 0.416 V
+     - 0.178 V
+     - 0.675 V
 
 Wiring capacitance
 ------------------
@@ -139,21 +146,22 @@ Wiring capacitance
      - total
      - largest parts
    * - X
-     - 19.6 fF
-     - VSS 8.1, VDD 3.3, GD 3.2, VBNB 2.1
+     - 43.0 fF
+     - SBN 13.7, VSS 12.8, VDD 6.1, GD 3.7
    * - G
-     - 356.3 fF
-     - VDD 205.8, VSS 145.0, VBPB 3.6, X 1.3
+     - 357.1 fF
+     - VDD 206.1, VSS 145.0, VBPB 3.6, X 1.7
    * - SA
-     - 4.3 fF
-     - VSS 2.2, TA2 0.6, X 0.4, VBNB 0.3
+     - 4.4 fF
+     - VSS 2.3, TA2 0.6, X 0.4, SBN 0.3
    * - SB
-     - 5.5 fF
-     - SBN 4.3, VSS 0.9, VDD 0.3
+     - 5.7 fF
+     - SBN 4.4, VSS 0.9, VDD 0.3
 
 The figures leave out the MIM units themselves; they are summed from the capacitors
 of the extracted netlist that ``signoff run signoff/booster.toml`` writes, by net
 pair. Most of G's capacitance is the array's top-plate wiring over the VDD plates and
 the grounded dummies, beside the 20 pF of CS. X reaches the pin about 2.4 times, and
-Cn is centred on the channel with this layout. SB couples to nothing but SBN, the
-other side of its own switch.
+Cn is centred on the channel with this layout. X's coupling to SBN is along MB's
+gate track; SBN follows X, so it adds almost nothing. SB couples to nothing but SBN,
+the other side of its own switch.

@@ -27,11 +27,12 @@ Arrangement
 - Every dummy has both plates on the substrate, through TopVia1 and a Metal1 to
   Metal4 stack on a pSD tap at each ring corner. The kit's LVS drops them as shorted
   devices, and the extraction ties the substrate to ground.
-- cap_booster: Cb fills two outer blocks of six columns and Cn the four columns
+- cap_booster: Cb fills two outer blocks of six columns and Cn the five columns
   between them, with one dummy column on either side of Cn, so Cb and Cn share one
   centroid and the pin plates stay away from SA and SB. Columns are 17 units high.
-  Cb leaves 4 of its 204 slots as dummies at point-symmetric places. Cn leaves 1 of
-  68, which moves its centroid by 1.2 um.
+  Cb leaves 6 of its 204 slots as dummies at point-symmetric places, and Cn 14 of 85
+  at the ends of its columns, symmetric about the centre. Cb's last units trim
+  C_net in steps of about 0.03 pF, Cn's in steps of about 0.25 pF.
 - cap_in: Cin and Cc share one centroid in 15 columns of 10 units. Cf sits in the
   corner next to the first Cc column, with dummies above it and on its outer sides.
   Its top plate leaves sideways over the ring, its bottom plate drops straight into
@@ -73,7 +74,7 @@ Both configurations pass (signoff run signoff/cap_booster.toml, signoff run
 signoff/cap_in.toml): DRC in the kit's KLayout deck, LVS, and one row each on the
 extracted block. Values of P and N are equal.
 
-.. list-table:: cap_booster (signoff sim signoff/cap_booster.toml arrays)
+.. list-table:: cap_booster (signoff run signoff/cap_booster.toml)
    :header-rows: 1
 
    * - figure
@@ -81,21 +82,21 @@ extracted block. Values of P and N are equal.
      - slow
      - fast
    * - Cb, X to pin
-     - 20.18 pF
-     - 22.15 pF
-     - 18.21 pF
+     - 19.98 pF
+     - 21.93 pF
+     - 18.03 pF
    * - Cn, SA to SB
-     - 6.761 pF
-     - 7.421 pF
-     - 6.101 pF
+     - 7.165 pF
+     - 7.865 pF
+     - 6.466 pF
    * - X to ground
-     - 131.6 fF
-     - 131.6 fF
-     - 131.6 fF
+     - 131.0 fF
+     - 131.0 fF
+     - 131.0 fF
    * - pin to ground
-     - 280.1 fF
-     - 280.1 fF
-     - 280.1 fF
+     - 279.5 fF
+     - 279.5 fF
+     - 279.5 fF
 
 .. list-table:: cap_in (signoff sim signoff/cap_in.toml arrays)
    :header-rows: 1

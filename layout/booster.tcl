@@ -10,17 +10,18 @@ units microns
 # Each series stack is one diffusion with its inner strips left open. Tail A is
 # split into an upper and a lower stack, and so is tail B. Narrow devices get a
 # gate contact of half the gate length, because the full one comes within
-# 0.18 um of their widened strip contacts (M1.b).
-set diode [mos::device sg13_lv_pmos 0.5 6 1 1]
+# 0.18 um of their widened strip contacts (M1.b). MB sits in a p-well of its own
+# on SBN.
+set diode [mos::device sg13_lv_pmos 0.5 6 2 1]
 set load [mos::device sg13_lv_pmos 8.2 10 22 1]
 set load_cascode [mos::device sg13_lv_pmos 2.5 10 1 1]
 set switch_p [mos::device sg13_lv_pmos 0.5 0.13 1 1 viagate 0 set_y_to_guard 0.8]
 set servo [mos::device sg13_hv_pmos 10 10 1 1]
 set mirror [mos::device sg13_hv_pmos 1 1 2 1]
 set switch_n [mos::device sg13_lv_nmos 0.5 0.13 1 0 viagate 0 set_y_to_guard 0.8]
-set pair_b [mos::device sg13_lv_nmos 2 2 1 1]
-set pair_a [mos::device sg13_lv_nmos 0.2 10 1 0 polycov 50 viagate 50]
-set sink [mos::device sg13_lv_nmos 0.6 4 1 1]
+set pair_b [mos::isolated [mos::device sg13_lv_nmos 0.4 10 4 1]]
+set pair_a [mos::device sg13_lv_nmos 0.4 10 1 0 polycov 50 viagate 50]
+set sink [mos::device sg13_lv_nmos 0.6 6 2 1]
 set damping_pair [mos::device sg13_hv_nmos 1 1 2 1]
 set damping_tail [mos::device sg13_hv_nmos 3 10 2 1]
 set tail_cascode [mos::device sg13_lv_nmos 0.5 2 1 1]
@@ -95,14 +96,14 @@ set channel_6 [mos::channel [expr {$y6 - $h6 / 2}] {VBNB}]
 # Columns are set so that the stubs of X, G, SB and SBN from the servo row and
 # from the converter row meet on the same x.
 set x_switch 1.2
-set x_pair_b 10.61
 set x_pair_a 20.72
 set x_servo [expr {$x_pair_a + [lindex [dict get $pair_a strips] 0] - [lindex [dict get $servo strips] 1]}]
 set x_mirror [beside $servo $x_servo $mirror 3.0]
-set x_sink 31.57
+set x_sink 35.57
 set x_damping_pair [beside $sink $x_sink $damping_pair 3.0]
 set x_damping_tail [beside $damping_pair $x_damping_pair $damping_tail 1.5]
-set x_diode 4.16
+set x_pair_b [beside $damping_tail $x_damping_tail $pair_b 1.5]
+set x_diode 7.16
 set x_load_cascode 29.69
 set x_load [beside $load_cascode $x_load_cascode $load 2.0]
 set x_cascode_a 13.14
@@ -119,7 +120,7 @@ set load_strips [concat XL2 [lrepeat 21 {}] VDD]
 set upper_a_strips [concat TA2 [lrepeat 6 {}] TA1B]
 set lower_a_strips [concat VSS [lrepeat 5 {}] TA1B]
 
-mos::row $diode $x_diode $y1 {Y VDD} {Y} $channel_1 $channel_0
+mos::row $diode $x_diode $y1 {Y {} VDD} {Y Y} $channel_1 $channel_0
 mos::row $load_cascode $x_load_cascode $y1 {X XL2} {VBPBC} $channel_1 $channel_0
 mos::row $load $x_load $y1 $load_strips [lrepeat 22 VBPB] $channel_1 $channel_0
 
@@ -128,9 +129,10 @@ mos::row $servo $x_servo $y2 {VDD X} {G} $channel_2 $channel_1
 mos::row $mirror $x_mirror $y2 {GD VDD X} {GD GD} $channel_2 $channel_1
 
 mos::row $switch_n $x_switch $y3 {SB SBN} {EN} $channel_2 $channel_3 1
-mos::row $pair_b $x_pair_b $y3 {Y SBN} {X} $channel_3 $channel_2
+mos::row $pair_b $x_pair_b $y3 {Y {} {} {} SBN} {X X X X} $channel_3 $channel_2
+mos::well $pair_b $x_pair_b $y3 4 VDD [expr {$x_pair_b - 6.0}] $channel_2
 mos::row $pair_a $x_pair_a $y3 {X SA} {Y} $channel_2 $channel_3
-mos::row $sink $x_sink $y3 {Y VSS} {VBNY} $channel_3 $channel_2
+mos::row $sink $x_sink $y3 {Y {} VSS} {VBNY VBNY} $channel_3 $channel_2
 mos::row $damping_pair $x_damping_pair $y3 {X GT GD} {X G} $channel_3 $channel_2
 mos::row $damping_tail $x_damping_tail $y3 {GT {} VSS} {VPR VPR} $channel_3 $channel_2
 
@@ -141,9 +143,12 @@ mos::row $tail_cascode $x_cascode_b $y5 {TB2 SBN} {VBNBC} $channel_5 $channel_3
 mos::row $tail_lower_b $x_lower_b $y6 {TB1B {} VSS} {VBNB VBNB} $channel_5 $channel_6
 mos::row $tail_lower_a $x_lower_a $y6 $lower_a_strips [lrepeat 6 VBNB] $channel_5 $channel_6
 
+widen $diode $x_diode $y1 1 {Y {} VDD}
 widen $load_cascode $x_load_cascode $y1 1 {X XL2}
 widen $load $x_load $y1 1 $load_strips
 widen $pair_a $x_pair_a $y3 0 {X SA}
+widen $pair_b $x_pair_b $y3 1 {Y {} {} {} SBN}
+widen $sink $x_sink $y3 1 {Y {} VSS}
 widen $tail_upper_a $x_upper_a $y5 1 $upper_a_strips
 widen $tail_upper_b $x_upper_b $y5 1 {A {} B}
 widen $tail_lower_a $x_lower_a $y6 0 $lower_a_strips
@@ -180,8 +185,7 @@ mos::tie VDD $switch_p $x_switch $y2 -1.0
 mos::bridge $switch_p $x_switch $servo $x_servo $y2
 mos::bridge $servo $x_servo $mirror $x_mirror $y2
 mos::tie VSS $switch_n $x_switch $y3 -2.2
-mos::bridge $switch_n $x_switch $pair_b $x_pair_b $y3
-mos::bridge $pair_b $x_pair_b $pair_a $x_pair_a $y3
+mos::bridge $switch_n $x_switch $pair_a $x_pair_a $y3
 mos::bridge $pair_a $x_pair_a $sink $x_sink $y3
 mos::bridge $sink $x_sink $damping_pair $x_damping_pair $y3
 mos::bridge $damping_pair $x_damping_pair $damping_tail $x_damping_tail $y3

@@ -5,20 +5,21 @@ mim::start cap_booster
 # COLUMNS
 # Cb fills the outer blocks and Cn the middle one, so both share one centroid.
 # A dummy column keeps the pin plates away from the converter's SA and SB.
-# CB and CN leave 4 slots of their 204 and 85 as dummies, placed so that the Cb
-# centroid stays on the centre and the Cn centroid within 0.6 um of it.
+# CB and CN leave 6 and 14 slots of their 204 and 85 as dummies, placed so that
+# both centroids stay on the centre.
 set columns {}
 foreach kind [split BBBBBBdNNNNNdBBBBBB ""] {
     lappend columns [dict get {B {{17 CB}} N {{17 CN}} d {{17 dummy}}} $kind]
 }
-lset columns 0 {{1 dummy} {16 CB}}
+lset columns 0 {{1 dummy} {15 CB} {1 dummy}}
 lset columns 1 {{16 CB} {1 dummy}}
 lset columns 17 {{1 dummy} {16 CB}}
-lset columns 18 {{16 CB} {1 dummy}}
-lset columns 7 {{16 CN} {1 dummy}}
-lset columns 8 {{1 dummy} {16 CN}}
-lset columns 9 {{1 dummy} {16 CN}}
-lset columns 10 {{16 CN} {1 dummy}}
+lset columns 18 {{1 dummy} {15 CB} {1 dummy}}
+lset columns 7 {{2 dummy} {13 CN} {2 dummy}}
+lset columns 8 {{1 dummy} {15 CN} {1 dummy}}
+lset columns 9 {{1 dummy} {15 CN} {1 dummy}}
+lset columns 10 {{1 dummy} {15 CN} {1 dummy}}
+lset columns 11 {{2 dummy} {13 CN} {2 dummy}}
 
 # ARRAYS
 # The N array is the P array mirrored, with its pins at the far side.

@@ -77,6 +77,59 @@ proc mos::device {type w l nf up args} {
         ring [list [expr {$r1 + 0.08}] [expr {$s1 + 0.08}] [expr {$r2 - 0.08}] [expr {$s2 - 0.08}]]]
 }
 
+# ISOLATED P-WELL
+# Widens a device's outline by an n-well ring with its tap over nBuLay, whose
+# inner edge clears the device's own guard ring by 0.45 um (nmosi.c, 0.39) and
+# whose nBuLay encloses that guard ring by 2 um (nmosi.b, 1.24).
+proc mos::isolated {device} {
+    lassign [dict get $device outline] x1 y1 x2 y2
+    set grow 1.22
+    set hx [expr {($x2 - $x1) / 2 + $grow}]
+    set hy [expr {($y2 - $y1) / 2 + $grow}]
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    set edge 0.77
+    dict set device well [list $cx $cy $hx $hy]
+    dict set device outline [list [expr {$cx - $hx - $edge}] [expr {$cy - $hy - $edge}] \
+        [expr {$cx + $hx + $edge}] [expr {$cy + $hy + $edge}]]
+    return $device
+}
+
+# Draws the ring and the nBuLay of an isolated device placed at x y, ties the
+# device's guard ring to the strip numbered strip, and takes the n-well ring up
+# to the track of net at x_tap on Metal2.
+proc mos::well {device x y strip net x_tap tracks} {
+    variable stub
+    variable reach
+    lassign [dict get $device well] cx cy hx hy
+    set xc [expr {$x + $cx}]
+    set yc [expr {$y + $cy}]
+    # The kit's ring fills its whole area with sub_type last, so that is dnwell
+    # here, which covers the area anyway.
+    box values [mim::um $xc] [mim::um $yc] [mim::um $xc] [mim::um $yc]
+    sg13g2::guard_ring [expr {2 * $hx}] [expr {2 * $hy}] [dict merge $sg13g2::ruleset \
+        {plus_diff_type nsd plus_contact_type nsc sub_type dnwell guard_sub_type nwell guard_sub_surround 0.62}]
+    lassign [dict get $device outline] x1 y1 x2 y2
+    mim::rect dnwell [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+
+    # P-WELL TIE
+    set xs [expr {$x + [lindex [dict get $device strips] $strip]}]
+    lassign [dict get $device ring] r1 - r2 -
+    set xr [expr {$x + ($xs > $x ? $r2 : $r1)}]
+    set ym [expr {$y + [dict get $device middle]}]
+    mim::rect m1 [expr {min($xs, $xr) - 0.1}] [expr {$ym - 0.15}] [expr {max($xs, $xr) + 0.1}] [expr {$ym + 0.15}]
+
+    # N-WELL TAP
+    set yt [expr {$yc + $hy}]
+    set end [dict get $tracks $net]
+    mim::rect m1 [expr {$x_tap - 0.3}] [expr {$yt - 0.3}] [expr {$x_tap + 0.3}] [expr {$yt + 0.3}]
+    mim::rect via1 [expr {$x_tap - 0.15}] [expr {$yt - 0.15}] [expr {$x_tap + 0.15}] [expr {$yt + 0.15}]
+    claim $net $x_tap $yt $end
+    mim::rect m2 [expr {$x_tap - $stub / 2}] [expr {$yt - 0.3}] [expr {$x_tap + $stub / 2}] $end
+    via2 $x_tap $end
+    lappend reach($net,$end) $x_tap
+}
+
 proc mos::via2 {x y} {
     variable stub
     variable track

@@ -46,7 +46,7 @@ $(TRANSISTOR_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layou
 # The MIM hatch of the booster's 200 filter units would take its plot past 200 kB,
 # so it is drawn up to Metal5.
 PLOT_LAYERS = $(DEVICE_LAYERS)
-doc/booster.png: PLOT_LAYERS = 1/0,5/0,8/0,10/0,30/0,50/0,67/0
+doc/booster.png: PLOT_LAYERS = 1/0,5/0,8/0,10/0,30/0,50/0,67/0,31/0,32/0
 $(TRANSISTOR_CELLS:%=doc/%.png): doc/%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ $(LAYER_PROPERTIES) $(PLOT_LAYERS)
 

@@ -37,36 +37,36 @@ C {devices/lab_pin.sym} 240 460 0 1 {name=l12 lab=VDD}
 T {w=2.5u l=10u ng=1} 320 430 0 0 0.25 0.25 {layer=13}
 T {cascode, weak inversion} 320 444 0 0 0.25 0.25 {}
 T {CROSS-COUPLED PAIR} 1160 80 0 0 0.35 0.35 {layer=4}
-C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=0.2u l=10u ng=1 as=6.8e-14 ad=6.8e-14 ps=1.08e-06 pd=1.08e-06}
+C {symbols/nmos.sym} 1240 200 0 0 {name=MA model=sg13_lv_nmos w=0.4u l=10u ng=1 as=1.36e-13 ad=1.36e-13 ps=1.48e-06 pd=1.48e-06}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l13 lab=X}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l14 lab=Y}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l15 lab=SA}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l16 lab=VSS}
-T {w=0.2u l=10u ng=1} 1340 170 0 0 0.25 0.25 {layer=13}
-T {25 nA, narrow and long: its VGS drops SA, so MA keeps its VDS with X near 0.68 V} 1340 184 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 1240 320 0 0 {name=MB model=sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {devices/lab_pin.sym} 1260 290 0 1 {name=l17 lab=Y}
+T {w=0.4u l=10u ng=1} 1340 170 0 0 0.25 0.25 {layer=13}
+T {narrow and long: its VGS keeps its VDS at ff, 0 C, and its low gds keeps SA off X} 1340 184 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 1240 320 0 0 {name=MB[3:0] model=sg13_lv_nmos w=0.4u l=10u ng=1 as=1.36e-13 ad=1.36e-13 ps=1.48e-06 pd=1.48e-06}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l17 lab=Y,BM[3:1]}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l18 lab=X}
-C {devices/lab_pin.sym} 1260 350 0 0 {name=l19 lab=SBN}
-C {devices/lab_pin.sym} 1260 320 0 1 {name=l20 lab=VSS}
-T {w=2u l=2u ng=1} 1340 290 0 0 0.25 0.25 {layer=13}
-T {wide: its small VGS keeps SB, and so tail B, out of triode} 1340 304 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1260 350 0 0 {name=l19 lab=BM[3:1],SBN}
+C {devices/lab_pin.sym} 1260 320 0 1 {name=l20 lab=SBN}
+T {4 x w=0.4u l=10u ng=1 in series} 1340 290 0 0 0.25 0.25 {layer=13}
+T {isolated p-well on SBN: no body effect, so SB follows X within 1.2% at every supply and temperature; long for VDS and low gds} 1340 304 0 0 0.25 0.25 {}
 T {Y LOAD
 The extra sink raises the diode's gm, so 1/gd takes less from Rn = 2/gm - 1/gd.} 1640 80 0 0 0.35 0.35 {layer=4}
-C {symbols/pmos.sym} 1720 220 0 0 {name=MYD model=sg13_lv_pmos w=0.5u l=6u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {devices/lab_pin.sym} 1740 250 0 0 {name=l21 lab=Y}
+C {symbols/pmos.sym} 1720 220 0 0 {name=MYD[1:0] model=sg13_lv_pmos w=0.5u l=6u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {devices/lab_pin.sym} 1740 250 0 0 {name=l21 lab=Y,YD}
 C {devices/lab_pin.sym} 1700 220 0 0 {name=l22 lab=Y}
-C {devices/lab_pin.sym} 1740 190 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 1740 190 0 1 {name=l23 lab=YD,VDD}
 C {devices/lab_pin.sym} 1740 220 0 1 {name=l24 lab=VDD}
-T {w=0.5u l=6u ng=1} 1820 190 0 0 0.25 0.25 {layer=13}
-T {diode, 85 nA, moderate inversion, sets Y near 0.72 V} 1820 204 0 0 0.25 0.25 {}
-C {symbols/nmos.sym} 1720 340 0 0 {name=MYS model=sg13_lv_nmos w=0.6u l=4u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
-C {devices/lab_pin.sym} 1740 310 0 1 {name=l25 lab=Y}
+T {2 x w=0.5u l=6u ng=1 in series} 1820 190 0 0 0.25 0.25 {layer=13}
+T {diode on 39 nA: Y near 0.74 V, and its 1/gm takes back part of the converter's r} 1820 204 0 0 0.25 0.25 {}
+C {symbols/nmos.sym} 1720 340 0 0 {name=MYS[1:0] model=sg13_lv_nmos w=0.6u l=6u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06}
+C {devices/lab_pin.sym} 1740 310 0 1 {name=l25 lab=Y,YS}
 C {devices/lab_pin.sym} 1700 340 0 0 {name=l26 lab=VBNY}
-C {devices/lab_pin.sym} 1740 370 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1740 370 0 0 {name=l27 lab=YS,VSS}
 C {devices/lab_pin.sym} 1740 340 0 1 {name=l28 lab=VSS}
-T {w=0.6u l=4u ng=1} 1820 310 0 0 0.25 0.25 {layer=13}
-T {60 nA extra into the diode} 1820 324 0 0 0.25 0.25 {}
+T {2 x w=0.6u l=6u ng=1 in series} 1820 310 0 0 0.25 0.25 {layer=13}
+T {27 nA extra into the diode} 1820 324 0 0 0.25 0.25 {}
 T {TAILS} 2480 80 0 0 0.35 0.35 {layer=4}
 C {symbols/nmos.sym} 2560 200 0 0 {name=MTA[12:0] model=sg13_lv_nmos w=1.9u l=10u ng=1 as=6.46e-13 ad=6.46e-13 ps=4.48e-06 pd=4.48e-06}
 C {devices/lab_pin.sym} 2580 170 0 1 {name=l197 lab=TA2,TA[12:1]}
