@@ -52,7 +52,7 @@ Fix
 
 In the same separate run SB now follows X by 0.988 to 0.995 at all twelve points.
 
-.. list-table:: Lowest |Zin| and C_net at 100 Hz, worst of three drives and two pins (signoff sim ac, three corners at the four crossings, every drawn leaf extracted)
+.. list-table:: Lowest |Zin| and C_net at 100 Hz, worst of three drives and two pins (signoff sim ac, three corners at the four crossings, every drawn leaf extracted; the CI run of 8ddd5df gives the same "after" column)
    :header-rows: 1
 
    * - devices, supply, temperature
@@ -108,6 +108,27 @@ Attempts on the way
   cap_booster).
 - Less current in MYS (0.3/16 um) raised Y, left MA 0.09 V of VDS and spread the
   cancellation over 2 pF (the separate run).
+
+Other rows
+----------
+
+The listed misses were checked against the CI run of 8ddd5df:
+
+- pin current noise at 100 Hz: 191.2, 176.7 and 212.9 fA/sqrt(Hz) at tt, slow and
+  fast, against 191.2, 176.8 and 212.5 before.
+- mismatch yield: 35 of 90 samples give a value (8 tt, 3 slow, 24 fast) and all pass,
+  against 37 before.
+- test ratio: tt now runs through and reads 10.16 on fits with 61% residual, and slow
+  and fast stop with "timestep too small" 7.6 and 0.4 ms after the sequence's last
+  edge, so the bench gives them no figure (design review R25). The bench's own fit on
+  their records reads 10.25 and 6.73 with 75% and 81% residual, against 9.79 and 7.83
+  with 38% and 91% before. The output drifts by 100 to 180 mV within each booster-on
+  hold window at fast, before and after, because X is not held (R37), so these fits
+  measure the drift as much as the tone. The stab deck with one added measure gives
+  the 100 Hz gain from TIN in each state's released operating point: on/off ratios of
+  9.95, 10.13 and 8.69 at tt, slow and fast, against 9.71, 9.77 and 8.57 with the
+  earlier booster (separate runs on 8ddd5df and 85e197b that no row judges). The
+  change is kept on that evidence.
 
 What is left
 ------------

@@ -287,10 +287,9 @@ each stands in ``signoff/pending``.
      - the kit's 2 kV ESD pair and a 25 fF pad on each electrode pin in the wire loads of
        every bench, Cn recentred on them
      - the pair adds 52 fF and leaks 6.4 fA at fast (single-device runs, note "Input
-       pads and ESD"). With the pads C_net rose by 0.077 pF under every drive. Cn went
-       from 80 to 81 units, and C_net now reads +0.18, +0.17 and +0.31 pF at tt, slow
-       and fast, worst of the three drives (signoff sim ac, three corners, drawn
-       booster and cap_booster)
+       pads and ESD"). With the pads C_net rose by 0.077 pF under every drive. With Cn
+       recentred (now 71 units) C_net reads +0.153, +0.129 and +0.284 pF at tt, slow
+       and fast, worst of the three drives (CI run of 8ddd5df)
    * - R29
      - the booster's tail stacks carry the largest flicker noise through the dry
        contact
@@ -336,19 +335,25 @@ each stands in ``signoff/pending``.
        inversion the output common mode stays within 18 mV of VCM at 0.4 V
        differential, where it rose by 146 mV at tt before (signoff sim tran, note
        "Linear range of the output common-mode feedback"). ``testmode`` now runs through
-       all four states at every corner: slow and fast read ratios of 9.79 and 7.83, and
-       tt stops 4.6 ms after the sequence's last edge (CI runs of e0c1733 and
-       1e74f3c). In the waveforms of the run of 1e74f3c no booster-on state oscillates
+       all four states at every corner: tt reads a ratio of 10.16, and slow and fast
+       stop 7.6 and 0.4 ms after the sequence's last edge (CI run of 8ddd5df). In the waveforms of the run of 1e74f3c no booster-on state oscillates
        at any corner: with the tone, its second harmonic and a quadratic trend fitted
        to each 10 ms inside a state, the largest residual is 6.1 and 9.5 mV peak to
        peak in the INP and INN booster-on states at tt, 6.7 and 4.6 at slow and 11.1
        and 14.4 at fast, at 300 to 600 Hz (a calculation on that run's record). The
        output leaves its range only after the sequence ends
 
+   * - R38
+     - C_net moves with supply and temperature: |Zin| 2.74 GOhm at ss, 1.08 V, 70 C
+     - high
+     - MB in its own p-well, longer; Cn recentred
+     - ``zin_crossings``, ``cnet_crossings``: +0.040 to +0.301 pF, |Zin| at least
+       3.20 GOhm (CI run of 8ddd5df)
+
 Findings not built yet
 ----------------------
 
-Each figure is from the clean-clone CI run of b811f27 unless named otherwise.
+Each figure is from the clean-clone CI run of 8ddd5df unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -363,38 +368,38 @@ Each figure is from the clean-clone CI run of b811f27 unless named otherwise.
      - high
      - dev_mv on X, the Cn plates, the summing nodes and the output common mode
        against the released point; the window margins printed beside it
-     - dev_mv still reads 1.45, 11.7 and 5.69 mV at tt, slow and fast on the old
+     - dev_mv still reads 1.39, 11.7 and 5.69 mV at tt, slow and fast on the old
        definition; no window margin is printed
    * - R23
      - the no-oscillation rows cannot see the servo's ring
      - high
      - 5 s runs with the tone removed after 1 s, each electrode and the floating pin
-     - not built. The residuals read 0.037 to 0.080% (dry) and 0.013 to 0.019%
-       (non-contact), which a 1 Hz ring would pass; ``ac`` gives zeta 0.47 at fast
+     - not built. The residuals read 0.035 to 0.084% (dry) and 0.013 to 0.020%
+       (non-contact), which a 1 Hz ring would pass; ``ac`` gives zeta 0.49 at fast
        with a low-impedance source and no peak elsewhere
    * - R24
      - the test ratio is counted on fits that do not fit; the clamp releases off zero
      - high
      - ratios printed only below 10% residual; release at a zero crossing of TIN
-     - slow reads 9.79 with 38% residual and fast 7.83 with 91%, and both are printed
+     - tt reads 10.16 with 61% residual, and it is printed
    * - R25
      - every fast large-signal event stops the transient
      - high
      - breakpoint trains of a few microseconds from each event until the outputs are
        linear again
-     - ``testmode`` at tt stops with "timestep too small" at 0.434 s, 4.6 ms after the
-       sequence's last edge. ``startup`` and ``tin_step`` carry trains and run through
-       at every corner
+     - ``testmode`` at slow and fast stops with "timestep too small" at 0.437 and
+       0.430 s, after the sequence's last edge. ``startup`` and ``tin_step`` carry
+       trains and run through at every corner
    * - R26
      - mismatch samples lose their operating point in the reset state
      - high
      - each sample's released point seeded from the nominal reset solution
-     - 53 of 90 samples give no value, at about 80 s a sample
+     - 55 of 90 samples give no value, at about 113 s a sample
    * - R27
      - the yield counts over-cancelled pins as good
      - medium
      - ``ok`` also requires cnet_min_pf above zero
-     - ``ok`` checks |Zin| and the gain only; the 37 samples with a value all pass
+     - ``ok`` checks |Zin| and the gain only; the 35 samples with a value all pass
    * - R30
      - leaf benches read bias levels typed from a channel run
      - medium

@@ -28,7 +28,9 @@ The core is drawn: `ota`, `cmfb`, `booster`, `pseudo_res`, `cap_in` and `cap_boo
 each have a Magic Tcl script in `layout/`, are DRC and LVS clean in their own sign-off
 configurations, and run extracted in every channel bench. `bias`, `icmfb` and
 `test_inject` stay schematic with estimated wire loads between the leaves, and each
-electrode pin carries the kit's ESD pair and a 25 fF pad in every bench. An input
+electrode pin carries the kit's ESD pair and a 25 fF pad in every bench. Each
+booster's follower sits in a p-well of its own on its source, so the cancellation
+holds over the supply and temperature ranges. An input
 common-mode loop (`icmfb`) makes the summing nodes a virtual ground for common mode too,
 so the pins' net capacitance is the same under differential, common-mode and
 single-ended drive. Each booster servo's integrator resistor is a current-biased
@@ -44,61 +46,66 @@ the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every figure 
 corner, the test-mode procedure, the area and the curves.
 
 The channel meets its gain, bandwidth, |Zin|, C_net, noise, stability, function and
-start-up rows at every corner, and power. The pin's current noise at 100 Hz misses the
-project's 200 fA/sqrt(Hz) at fast by 6%. The test mode reads ratios of 9.8 at slow and
-7.8 at fast on fits that do not hold a clean tone, and stops at tt after the last
-state. Most mismatch samples at 0 C have no operating point. The design notes in
-`doc/` give the causes and each attempt.
+start-up rows at every corner, and power. The |Zin| and C_net rows also hold at the
+twelve crossings of 1.08 and 1.32 V with 0 and 70 C for tt, ss and ff devices, each
+with its corner's resistors and capacitors: C_net stays between +0.040 and +0.301 pF
+and |Zin| at or above 3.20 GOhm. The other rows run at the three corners only. The
+pin's current noise at 100 Hz misses the project's 200 fA/sqrt(Hz) at fast by 6%. The
+test mode reads a ratio of 10.2 at tt on fits that do not hold a clean tone, and
+stops at slow and fast after the last state. Most mismatch samples at 0 C have no
+operating point. The design notes in `doc/` give the causes and each attempt.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`) on a clean clone of commit b811f27, which ran
+Figures are from the CI run (`.ci/run`) on a clean clone of commit 8ddd5df, which ran
 `signoff run signoff/vilbiofront.toml` over the three corners with all six drawn leaves
 extracted and `bias`, `icmfb` and `test_inject` as schematics, caught the three planted
 faults, and ended SIGNOFF OPEN: every row that is not met or not measured is on the
-pending list with its reason. Its values.csv is the same as that of the clean-clone run of
-1e74f3c, and both agree, at the digits in the table, with the earlier run of e0c1733;
-the three share their circuits, and b811f27 adds the three other test states to `stab`.
-A later clean-clone run on c3d860d, which changed only documents, gave the same values.csv
-in 2393 s.
+pending list with its reason. The two crossing rows ran `ac` at 1.08 and 1.32 V and 0
+and 70 C with each corner's devices, resistors and capacitors.
 
-That CI run took 2616 s (44 minutes) on 8 cores, over the 30 minutes that the budget
-allows (`signoff/pending`, ci_run_time). The channel's benches took 2165 s. From the times
-of their files the mismatch run took about 7,200 core-seconds (80 s a sample), each
-test-mode run about 1,110 s, each `tran` run about 540 s, each `startup` run 440 to
-500 s, each `model` run about 165 s, each `stab` run 140 to 290 s and each `tin_step`
-run about 115 s; `ac`, `noise` and `power` took 16 to 48 s a run. The planted faults'
-reruns took 397 s. The run of 1e74f3c, without the three added test states in `stab`,
-took 2294 s.
+That CI run took 3711 s (62 minutes) on 8 cores, over the 30 minutes that the budget
+allows (`signoff/pending`, ci_run_time). The channel's benches took 2979 s and the
+planted faults' reruns 652 s. From the times of their files the mismatch run took
+about 10,200 core-seconds (113 s a sample), each test-mode run 1,450 to 1,490 s, each
+`tran` run 720 to 800 s, each `startup` run 650 to 700 s, each `model` run 240 to
+300 s, each `stab` run 190 to 400 s and each `tin_step` run about 150 s; the fifteen
+`ac` runs took 18 to 44 s each, and `noise` and `power` 26 to 55 s a run. Every bench
+took 30 to 40% longer than in the CI run of b811f27 (2616 s) on the earlier booster.
+Two `ac` runs at tt under the same load, one on each booster, took 55 and 59 s, so the
+new booster accounts for under a tenth of that, and the rest was not traced. The
+twelve crossing runs add about 340 core-seconds.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
 | function_dry | 39.42 dB | 39.51 dB | 39.23 dB | 39 to 41 dB |
-| function_noncontact | 39.32 dB | 39.41 dB | 39.09 dB | 39 to 41 dB |
-| no_osc_dry | 0.037 % | 0.040 % | 0.080 % | at most 2 % |
-| no_osc_noncontact | 0.013 % | 0.019 % | 0.016 % | at most 2 % |
+| function_noncontact | 39.33 dB | 39.44 dB | 39.10 dB | 39 to 41 dB |
+| no_osc_dry | 0.035 % | 0.040 % | 0.084 % | at most 2 % |
+| no_osc_noncontact | 0.013 % | 0.020 % | 0.018 % | at most 2 % |
 | gain (100 Hz, .ac) | 39.42 dB | 39.51 dB | 39.23 dB | 39 to 41 dB |
-| bandwidth | 10.27 kHz | 9.17 kHz | 10.73 kHz | at least 7 kHz |
+| bandwidth | 10.16 kHz | 9.17 kHz | 10.73 kHz | at least 7 kHz |
 | lower -3 dB corner (printed) | 0.068 Hz | 0.065 Hz | 0.45 Hz | |
-| zin (worst of three drives and two pins) | 6.91 GOhm | 6.48 GOhm | 4.06 GOhm | at least 3 GOhm |
-| cnet (worst of three drives and two pins) | +0.18 pF | +0.17 pF | +0.30 pF | above 0 pF |
-| lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -60.5 nS | -55.4 nS | -61.7 nS | |
-| servo damping zeta, worst of dry and non-contact (printed) | no peak | no peak | 0.47 | |
-| noise | 5.19 uVrms | 4.96 uVrms | 6.12 uVrms | at most 7 uVrms |
-| noise through the non-contact electrode (printed) | 0.97 mVrms | 0.89 mVrms | 1.24 mVrms | |
+| zin (worst of three drives and two pins) | 8.04 GOhm | 7.42 GOhm | 4.20 GOhm | at least 3 GOhm |
+| cnet (worst of three drives and two pins) | +0.153 pF | +0.129 pF | +0.284 pF | above 0 pF |
+| zin_crossings, lowest of the four crossings (project row) | 6.29 GOhm (1.32 V, 0 C) | 3.79 GOhm (1.08 V, 70 C) | 3.20 GOhm (1.32 V, 0 C) | at least 3 GOhm |
+| cnet_crossings, lowest of the four crossings (project row) | +0.127 pF (1.32 V, 0 C) | +0.040 pF (1.32 V, 0 C) | +0.225 pF (1.32 V, 0 C) | above 0 pF |
+| lowest Re{Y_pin}, 0.1 Hz to 10 MHz (printed) | -59.7 nS | -54.6 nS | -61.3 nS | |
+| servo damping zeta, worst of dry and non-contact (printed) | no peak | no peak | 0.49 | |
+| noise | 5.20 uVrms | 4.96 uVrms | 6.13 uVrms | at most 7 uVrms |
+| noise through the non-contact electrode (printed) | 0.97 mVrms | 0.90 mVrms | 1.23 mVrms | |
 | pin_current_noise (100 Hz, booster on, project row) | 191 fA/sqrt(Hz) | 177 fA/sqrt(Hz) | 213 fA/sqrt(Hz) (miss) | at most 200 fA/sqrt(Hz) |
 | pin current noise at 100 Hz, booster off (printed) | 125 fA/sqrt(Hz) | 115 fA/sqrt(Hz) | 139 fA/sqrt(Hz) | |
 | pm_ota | 93.3 deg | 92.7 deg | 94.4 deg | at least 55 deg |
-| pm_cmfb | 85.5 deg | 87.0 deg | 82.6 deg | at least 55 deg |
+| pm_cmfb | 85.4 deg | 87.1 deg | 82.6 deg | at least 55 deg |
 | input common-mode loop phase margin (printed) | 92.1 deg | 92.1 deg | 92.3 deg | |
-| tin_ring (project row) | 0.19 % | 0.010 % | 0.098 % | at most 10 % |
+| tin_ring (project row) | 0.39 % | 0.016 % | 0.10 % | at most 10 % |
 | resonances with zeta below 0.65 from TIN, four test states (printed) | none | none | none | |
-| lowest Re{Y_pin} of the floating pin, booster-on test states (printed) | -58.0 nS | -56.5 nS | -64.1 nS | |
-| power | 4.87 uW | | | at most 7 uW (tt) |
-| startup | 1.45 mV | 11.7 mV | 5.69 mV | at most 50 mV |
-| test_ratio | stops at 0.434 s | 9.79 (fit residual 38 %) | 7.83 (fit residual 91 %) | at least 5 |
-| mc_yield (1.08 V, 0 C) | 8 of 30 give a value, all pass | 4 of 30 give a value, all pass | 25 of 30 give a value, all pass | 27 of 30 |
-| model_agreement (model 39.41, 39.50, 39.20 dB) | 0.084 dB | 0.080 dB | 0.102 dB | at most 0.5 dB |
+| lowest Re{Y_pin} of the floating pin, booster-on test states (printed) | -57.7 nS | -55.5 nS | -63.6 nS | |
+| power | 4.75 uW | | | at most 7 uW (tt) |
+| startup | 1.39 mV | 11.7 mV | 5.69 mV | at most 50 mV |
+| test_ratio | 10.16 (fit residual 61 %) | stops at 0.437 s, after the sequence | stops at 0.430 s, after the sequence | at least 5 |
+| mc_yield (1.08 V, 0 C) | 8 of 30 give a value, all pass | 3 of 30 give a value, all pass | 24 of 30 give a value, all pass | 27 of 30 |
+| model_agreement (model 39.42, 39.52, 39.20 dB) | 0.083 dB | 0.077 dB | 0.098 dB | at most 0.5 dB |
 | logic_bench | 0 failures | | | 0 |
 | logic_reset | 0 unknown bits | | | 0 |
 | flow_routed | 0 violations | | | 0 |
