@@ -99,8 +99,6 @@ proc mos::isolated {device} {
 # device's guard ring to the strip numbered strip, and takes the n-well ring up
 # to the track of net at x_tap on Metal2.
 proc mos::well {device x y strip net x_tap tracks} {
-    variable stub
-    variable reach
     lassign [dict get $device well] cx cy hx hy
     set xc [expr {$x + $cx}]
     set yc [expr {$y + $cy}]
@@ -121,13 +119,9 @@ proc mos::well {device x y strip net x_tap tracks} {
 
     # N-WELL TAP
     set yt [expr {$yc + $hy}]
-    set end [dict get $tracks $net]
     mim::rect m1 [expr {$x_tap - 0.3}] [expr {$yt - 0.3}] [expr {$x_tap + 0.3}] [expr {$yt + 0.3}]
     mim::rect via1 [expr {$x_tap - 0.15}] [expr {$yt - 0.15}] [expr {$x_tap + 0.15}] [expr {$yt + 0.15}]
-    claim $net $x_tap $yt $end
-    mim::rect m2 [expr {$x_tap - $stub / 2}] [expr {$yt - 0.3}] [expr {$x_tap + $stub / 2}] $end
-    via2 $x_tap $end
-    lappend reach($net,$end) $x_tap
+    stub $net $x_tap [expr {$yt - 0.3}] [dict get $tracks $net]
 }
 
 proc mos::via2 {x y} {
@@ -143,28 +137,28 @@ proc mos::via2 {x y} {
 # device lies closer to its strips than the check allows, so its stub can be
 # left unchecked with near 1.
 proc mos::row {device x y strips gates strip_tracks gate_tracks {near 0}} {
-    variable stub
-    variable reach
     box values [mim::um $x] [mim::um $y] [mim::um $x] [mim::um $y]
     getcell [dict get $device cell] child 0 0
     set middle [expr {$y + [dict get $device middle]}]
     set pad [expr {$y + [dict get $device pad]}]
     foreach net $strips at [dict get $device strips] {
         if {$net eq ""} continue
-        set end [dict get $strip_tracks $net]
-        claim $net [expr {$x + $at}] $middle $end
-        mim::rect m2 [expr {$x + $at - $stub / 2}] $middle [expr {$x + $at + $stub / 2}] $end
-        via2 [expr {$x + $at}] $end
-        lappend reach($net,$end) [expr {$x + $at}]
+        stub $net [expr {$x + $at}] $middle [dict get $strip_tracks $net]
     }
     foreach net $gates at [dict get $device gates] {
         if {$net eq ""} continue
-        set end [dict get $gate_tracks $net]
-        if {!$near} {claim $net [expr {$x + $at}] $pad $end}
-        mim::rect m2 [expr {$x + $at - $stub / 2}] $pad [expr {$x + $at + $stub / 2}] $end
-        via2 [expr {$x + $at}] $end
-        lappend reach($net,$end) [expr {$x + $at}]
+        stub $net [expr {$x + $at}] $pad [dict get $gate_tracks $net] [expr {!$near}]
     }
+}
+
+# A Metal2 stub at x from height from to the track of net at height end.
+proc mos::stub {net x from end {check 1}} {
+    variable stub
+    variable reach
+    if {$check} {claim $net $x $from $end}
+    mim::rect m2 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] $end
+    via2 $x $end
+    lappend reach($net,$end) $x
 }
 
 # TRACKS AND SPINES

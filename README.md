@@ -62,7 +62,9 @@ Figures are from the CI run (`.ci/run`) on a clean clone of commit 8ddd5df, whic
 extracted and `bias`, `icmfb` and `test_inject` as schematics, caught the three planted
 faults, and ended SIGNOFF OPEN: every row that is not met or not measured is on the
 pending list with its reason. The two crossing rows ran `ac` at 1.08 and 1.32 V and 0
-and 70 C with each corner's devices, resistors and capacitors.
+and 70 C with each corner's devices, resistors and capacitors. A later clean-clone run
+on dfa2c94, which changed documents and `make plots` only, gave the same values.csv in
+3875 s.
 
 That CI run took 3711 s (62 minutes) on 8 cores, over the 30 minutes that the budget
 allows (`signoff/pending`, ci_run_time). The channel's benches took 2979 s and the
