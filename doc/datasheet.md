@@ -19,10 +19,6 @@ extracted and `bias`, `icmfb` and `test_inject` as schematics with estimated wir
 loads, the input pads and their ESD included. The all-schematic runs of earlier
 releases were not repeated on this design.
 
-The bench's tone puts each clamp release at 342 degrees of TIN, not at its zero
-crossing (design review R24), and the sequence is not yet readable on silicon, because
-the pin's noise current swamps a 0.6 mV tone (R32). Both are open.
-
 ## Pins
 
 | pin | type | use |
@@ -48,8 +44,30 @@ or from the electrode's source where the electrode conducts at DC.
 
 ## Test mode
 
-The tester applies a 100 Hz sine to TIN, phase-locked to CLK (ten clocks a period),
-with RST_N high and no electrode on the inputs.
+The tester applies a 100 Hz sine of 0.6 mV peak (1.2 mV peak to peak) around VDD/2 to
+TIN, phase-locked to CLK (ten clocks a period), with RST_N high and no electrode on the
+inputs. The test-mode ratio in the characteristics table comes from that tone (`testmode`
+bench).
+
+The tone's level matters because the booster-on states have a high gain. From TIN to
+OUTP - OUTN at 100 Hz, the channel gives, in mV peak per mV of TIN:
+
+| test state | tt | slow | fast |
+|---|---|---|---|
+| booster on, INP or INN | 79.7 | 82.4 | 67.8 |
+| booster off, INP or INN | 8.0 | 8.1 | 7.8 |
+
+These gains come from the released operating point of each test state, in a run of the
+`stab` deck on commit 8ddd5df with one added measure. No row judges that run. INP and
+INN agree within 0.1 %. At tt, 0.6 mV therefore gives about 48 mV peak with the booster
+on. The fits of the CI run's own tt record read 52 mV for INP and 46 mV for INN, on fits
+that leave 61 % residual (see below).
+
+The largest differential output that any run shows is 0.58, 0.53 and 0.58 V peak at tt,
+slow and fast. That comes from the output-swing section of `tran` (CI), which asks for
+1 V peak. The booster-on states reach it at a tone of about 7.3, 6.4 and 8.5 mV peak.
+A larger tone asks for more than the output gave in that run, and a clipped booster-on
+amplitude reads a low ratio.
 
 1. Shift the word 1010 into SDI, MSB first, one bit a rising CLK edge while SLD is
    high. The word is applied at the first rising edge that sees SLD low. The controller
@@ -68,7 +86,10 @@ the sequence the channel is back in normal mode.
 
 The bench's tone puts each clamp release at 342 degrees of TIN, not at its zero
 crossing (design review R24), and the sequence is not yet readable on silicon, because
-the pin's noise current swamps a 0.6 mV tone (R32). Both are open.
+the pin's noise current swamps a 0.6 mV tone (R32). A larger tone does not close R32.
+The review gives a signal-to-noise ratio of 0.10 to 0.28 a window at 0.6 mV, so 10 a
+window would need 21 to 60 mV. That is well past the 6.4 to 8.5 mV at which the
+booster-on output reaches the largest swing that any run shows. Both findings are open.
 
 ## Characteristics
 
